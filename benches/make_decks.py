@@ -1,0 +1,501 @@
+#!/usr/bin/env python3
+"""Bench deck writer"""
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROWS = range(16)
+NOTICE = "* Written by benches/make_decks.py; edit that script, not this deck."
+
+
+def cell_ic(instance, states):
+    """.ic lines that put each cell of a column in its state (1 or 0)."""
+    lines = []
+    for row, state in enumerate(states):
+        q, qb = ("{vdd}", "0") if state else ("0", "{vdd}")
+        lines.append(f".ic v({instance}.xc{row}.q)={q} v({instance}.xc{row}.qb)={qb}")
+    return lines
+
+
+def extreme(name, terms, larger):
+    """Control lines that set name to the largest (or smallest) of terms, one term at a time."""
+    sign = "+" if larger else "-"
+    lines = [f"let {name} = {terms[0]}"]
+    lines += [f"let {name} = ({name} + {term} {sign} abs({name} - {term}))/2" for term in terms[1:]]
+    return lines
+
+
+def checkerboard(first):
+    return [(first + row) % 2 for row in ROWS]
+
+
+PAIR_WRITE_CIRCUIT = """\
+.param dat=1
+
+* supply
+vdd vdd 0 {vdd}
+
+* column under test
+* Rows 1 to 15 stay closed, so only row 0 is accessed.
+.subckt column WL WLB PREB WSEL WSELB DIN SEL SELB SN SO AS0 AS1 ASB0 ASB1 VDD VSS
+XS WL VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ WLB VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ PREB WSEL WSELB DIN SEL SELB AS0 AS1 ASB0 ASB1 SN SO VDD VSS slice
+.ends column
+
+* stimulus
+* Ideal sources feed kit buffers, so every line sees a real driver.
+vclk_wl  wl_in  0 pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0 22n 0 22.1n {vdd} 28n {vdd} 28.1n 0)
+vclk_pre pre_in 0 pwl(0 0 1.5n 0 1.6n {vdd} 9.5n {vdd} 9.6n 0 21.5n 0 21.6n {vdd} 29.5n {vdd} 29.6n 0)
+vclk_ws  ws_in  0 pwl(0 0 1.8n 0 1.9n {vdd} 8.4n {vdd} 8.5n 0)
+vclk_lat lat_in 0 pwl(0 0 26.5n 0 26.6n {vdd} 27.5n {vdd} 27.6n 0)
+xbwl  wl   wl_in  vdd 0 sg13g2_buf_8
+xbwlb wlb  wl_in  vdd 0 sg13g2_inv_8
+xbpre preb pre_in vdd 0 sg13g2_buf_4
+xbws  ws   ws_in  vdd 0 sg13g2_buf_4
+xbwsb wsb  ws_in  vdd 0 sg13g2_inv_4
+xblat lat  lat_in vdd 0 sg13g2_buf_2
+
+* static lines
+xtie_hi hi vdd 0 sg13g2_tiehi
+xtie_lo lo vdd 0 sg13g2_tielo
+
+* wire loads of the lines, 16 columns of 5 um
+cwl  wl  0 16f
+cwlb wlb 0 16f
+cpre preb 0 16f
+cws  ws  0 16f
+cwsb wsb 0 16f
+
+* pairs, default assist code 1
+* xa and xah form one pair, xb and xbh another; xc and xd stand alone.
+xa  wl wlb preb ws wsb hi hi lo sna soa hi lo lo hi vdd 0 column
+xah wl wlb preb lo hi hi lo hi sna soa hi lo lo hi vdd 0 column
+xb  wl wlb preb ws wsb lo hi lo snb sob hi lo lo hi vdd 0 column
+xbh wl wlb preb lo hi lo lo hi snb sob hi lo lo hi vdd 0 column
+xc  wl wlb preb ws wsb hi hi lo snc soc hi lo lo hi vdd 0 column
+xd  wl wlb preb ws wsb lo hi lo snd sod hi lo lo hi vdd 0 column
+
+* neighbour replicas
+* Each is a closed cell whose own rail is swept after the transient, to find
+* the level at which a neighbour holding the old value loses it.
+xr0 vdd 0 vdd vdd rail0 vdd 0 bitcell
+xr1 vdd 0 vdd rail1 0 vdd 0 bitcell
+vrail0 rail0 0 0
+vrail1 rail1 0 {vdd}
+.nodeset v(xr0.q)=0 v(xr0.qb)={vdd} v(xr1.q)={vdd} v(xr1.qb)=0
+"""
+
+# Start states: (instance, states by row, comment)
+PAIR_WRITE_STATES = [
+    ("xa.xs", [0] * 16, "written column, 1 over 0, every neighbour at 0"),
+    ("xah.xs", checkerboard(0), "half-selected partner of xa, row 0 at 0"),
+    ("xb.xs", [1] * 16, "written column, 0 over 1, every neighbour at 1"),
+    ("xbh.xs", checkerboard(1), "half-selected partner of xb, row 0 at 1"),
+    ("xc.xs", [0, 0] + [1] * 14, "written column, 1 over 0, one neighbour at 0 and 14 at 1"),
+    ("xd.xs", [1, 1] + [0] * 14, "written column, 0 over 1, one neighbour at 1 and 14 at 0"),
+]
+
+# Written cell of each column: (instance, value written)
+WRITTEN = {"xa.xs": 1, "xb.xs": 0, "xc.xs": 1, "xd.xs": 0}
+
+
+def pair_write():
+    lines = ["* pair_write: column writes with neighbours at the old value, then a read", NOTICE, "", PAIR_WRITE_CIRCUIT]
+
+    # initial states
+    lines.append("* start states")
+    for instance, states, comment in PAIR_WRITE_STATES:
+        lines += [f"* {comment}"] + cell_ic(instance, states)
+
+    # analysis
+    nodes = ["vdd", "wl", "lat", "soa", "sob", "xa.xs.vgnd", "xb.xs.vvdd", "xr0.q", "xr0.qb", "xr1.q", "xr1.qb"]
+    for instance, states, _ in PAIR_WRITE_STATES:
+        nodes += [f"{instance}.xc{row}.{node}" for row in ROWS for node in ("q", "qb")]
+    lines += ["", "* analysis", ".control"]
+    lines += [f"save {' '.join(nodes[start:start + 8])}" for start in range(0, len(nodes), 8)]
+    lines += ["tran 100p 32n", "let half = v(vdd)[0]/2", "let last = length(time) - 1", ""]
+
+    # write timing, WL 50% to the crossing of Q and QB
+    lines += [
+        "* write timing",
+        "meas tran t_wl when v(wl)=half rise=1",
+        "meas tran t_wl_end when v(wl)=half fall=1",
+        "meas tran t_flip1 when v(xa.xs.xc0.q)=v(xa.xs.xc0.qb) cross=1",
+        "meas tran t_flip0 when v(xb.xs.xc0.q)=v(xb.xs.xc0.qb) cross=1",
+        "let write1_ns = (t_flip1 - t_wl)*1e9",
+        "let write0_ns = (t_flip0 - t_wl)*1e9",
+        *extreme("write_ns", ["write1_ns", "write0_ns"], True),
+        "",
+        "* write slack, word line fall less the flip completed to 90%",
+        "let done_hi = 1.8*half",
+        "let done_lo = 0.2*half",
+    ]
+    for instance, value in WRITTEN.items():
+        name = instance.split(".")[0]
+        level, edge = ("done_hi", "rise") if value else ("done_lo", "fall")
+        lines.append(f"meas tran t_done_{name} when v({instance}.xc0.q)={level} {edge}=1")
+    lines += extreme("t_done", [f"t_done_{instance.split('.')[0]}" for instance in WRITTEN], True)
+    lines += [
+        "let write_slack_ns = (t_wl_end - t_done)*1e9",
+        "print write1_ns write0_ns write_ns write_slack_ns",
+        "",
+    ]
+
+    # neighbours that hold the old value of the written cell
+    lines += ["* neighbour margin during the write, V(QB) - V(Q) for a held 0 and the reverse for a held 1"]
+    margins, peaks, lows = [], [], []
+    for instance, states, _ in PAIR_WRITE_STATES:
+        if instance not in WRITTEN:
+            continue
+        old = 1 - WRITTEN[instance]
+        name = instance.split(".")[0]
+        for row in ROWS[1:]:
+            if states[row] != old:
+                continue
+            cell = f"{instance}.xc{row}"
+            label = f"{name}{row}"
+            if old == 0:
+                lines.append(f"let diff = v({cell}.qb) - v({cell}.q)")
+                lines.append(f"meas tran peak_{label} max v({cell}.q) from=0 to=20n")
+                peaks.append(f"peak_{label}")
+            else:
+                lines.append(f"let diff = v({cell}.q) - v({cell}.qb)")
+                lines.append(f"meas tran low_{label} min v({cell}.q) from=0 to=20n")
+                lows.append(f"low_{label}")
+            lines.append(f"meas tran margin_{label} min diff from=0 to=20n")
+            margins.append(f"margin_{label}")
+    lines += extreme("margin", margins, False) + extreme("q_peak", peaks, True) + extreme("q_low", lows, False)
+    lines += [
+        "let neighbour_margin_mv = 1000*margin",
+        "meas tran peak_vgnd max v(xa.xs.vgnd) from=0 to=20n",
+        "meas tran low_vvdd min v(xb.xs.vvdd) from=0 to=20n",
+        "print neighbour_margin_mv",
+        "",
+    ]
+
+    # read back of the written cells of the two pairs
+    lines += [
+        "* read of the written cells, LAT's start less SO's crossing",
+        "meas tran t_lat when v(lat)=half rise=1",
+        "meas tran t_sense when v(sob)=half rise=1 td=20n",
+        "let read_slack_ns = (t_lat - t_sense)*1e9",
+        "meas tran so_a find v(soa) when v(lat)=half fall=1",
+        "meas tran so_b find v(sob) when v(lat)=half fall=1",
+        "let read_errors = (so_a gt half) + (so_b lt half)",
+        "print read_slack_ns read_errors",
+        "",
+    ]
+
+    # unaccessed cells at the end, written cells against their new value
+    flips = []
+    for instance, states, _ in PAIR_WRITE_STATES:
+        for row in ROWS:
+            if instance in WRITTEN and row == 0:
+                continue
+            test = "lt" if states[row] else "gt"
+            flips.append(f"(v({instance}.xc{row}.q)[last] {test} half)")
+    lines += ["* unaccessed cells that changed, and written cells that did not", "let flips = 0"]
+    lines += [f"let flips = flips + {term}" for term in flips]
+    lines += ["let write_errors = 0"]
+    for instance, value in WRITTEN.items():
+        test = "lt" if value else "gt"
+        lines.append(f"let write_errors = write_errors + (v({instance}.xc0.q)[last] {test} half)")
+    lines += ["print flips write_errors", ""]
+
+    # static flip level of a neighbour against its own drooped rail
+    lines += [
+        "* flip level of a replica neighbour, swept on its own rail",
+        "dc vrail0 0.15 0.55 0.005",
+        "meas dc rail_flip0 when v(xr0.q)=v(xr0.qb) cross=1",
+        "let rail_kept0 = rail_flip0 - 0.005",
+        "meas dc q_flip0 find v(xr0.q) at=rail_kept0",
+        "dc vrail1 0.6 0.2 -0.005",
+        "meas dc rail_flip1 when v(xr1.q)=v(xr1.qb) cross=1",
+        "let rail_kept1 = rail_flip1 + 0.005",
+        "meas dc q_flip1 find v(xr1.q) at=rail_kept1",
+        "setplot tran1",
+        "let margin_held0 = dc1.q_flip0 - q_peak",
+        "let margin_held1 = q_low - dc2.q_flip1",
+        *extreme("q_margin", ["margin_held0", "margin_held1"], False),
+        "let neighbour_q_margin_mv = 1000*q_margin",
+        "print neighbour_q_margin_mv",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Whole macro
+
+PERIOD = 40.0
+FIRST_EDGE = 10.0
+EDGE_NS = 0.1
+PINS_IN = ["CLK"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(8)] + ["WE", "HOLD", "ASSIST0", "ASSIST1"]
+TEST_SIDE = ["TEST"] + [f"TA{i}" for i in range(5)] + [f"TD{i}" for i in range(8)] + ["TWE"]
+
+
+def word_data(address):
+    """The pattern's data for a word: every bit sees both values across the array."""
+    return (0x5A ^ (address * 0x2F) ^ (address >> 1) * 0x93) & 0xFF
+
+
+def cell_of(address, bit):
+    """(column, row) of a bit of a word."""
+    return 2 * bit + (address & 1), address >> 1
+
+
+def edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def pwl(points):
+    """A PWL source text from (time in ns, level) points, with real edges between levels."""
+    words, last = [], None
+    # a change before the start sets the starting level
+    start = [point for point in points if point[0] <= 0][-1]
+    points = [(0.0, start[1])] + [point for point in points if point[0] > 0]
+    for time, level in points:
+        if level == last:
+            continue
+        if last is not None and level != last:
+            words.append(f"{time:g}n {last}")
+            time += EDGE_NS
+        words.append(f"{time:g}n {level}")
+        last = level
+    return "pwl(" + " ".join(words) + ")"
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def macro_header(title, supply):
+    """The macro, its supplies and the drivers of its pins, for one instance xm."""
+    lines = [title, NOTICE, "", ".include ../spice/ilistor.sp", "", "* supplies",
+             "* The drivers have their own supply, so the macro's energy is taken alone.",
+             f"vdd vdd 0 {supply}", f"vdrv vdrv 0 {supply}", ""]
+    lines += ["* pin drivers, kit buffers fed by sources with real edges"]
+    for pin in PINS_IN:
+        lines.append(f"xb_{pin.lower()} {pin.lower()} {pin.lower()}_in vdrv 0 sg13g2_buf_1")
+    lines += ["", "* test side held off until the March C- engine drives it", "xtie_lo test_lo vdrv 0 sg13g2_tielo"]
+    lines += ["", "* outputs loaded by a kit buffer and 10 fF of wire each"]
+    for bit in range(8):
+        lines.append(f"xl_q{bit} q{bit}_load q{bit} vdrv 0 sg13g2_buf_1")
+        lines.append(f"cq{bit} q{bit} 0 10f")
+    pins = " ".join(pin.lower() for pin in ["CLK"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(8)] + ["WE"])
+    pins += " " + " ".join(f"q{bit}" for bit in range(8)) + " hold assist0 assist1 "
+    pins += " ".join(["test_lo"] * len(TEST_SIDE))
+    lines += ["", "* macro", f"xm {pins} vdd 0 ilistor", ""]
+    return lines
+
+
+def drive(values):
+    """Source lines for every input pin from {pin: [(time, bit)]}."""
+    return [f"v_{pin.lower()} {pin.lower()}_in 0 {pwl([(time, level(bit)) for time, bit in points])}" for pin, points in values.items()]
+
+
+def clock(edges, end):
+    points = [(0.0, 0)]
+    for index in range(edges):
+        points += [(edge(index), 1), (edge(index) + PERIOD / 2, 0)]
+    return points
+
+
+def array_ic(state):
+    """.ic lines for all 256 cells, from state(column, row) giving 1 or 0."""
+    lines = []
+    for column in range(16):
+        lines += cell_ic(f"xm.xcol{column}", [state(column, row) for row in ROWS])
+    return lines
+
+
+def macro_pattern():
+    writes, holds, reads = 32, 3, 32
+    total = writes + holds + reads
+    end = edge(total) + 10
+    assist = {"ASSIST0": 1, "ASSIST1": 0}
+    inputs = {pin: [(0.0, 0)] for pin in PINS_IN}
+    inputs["CLK"] = clock(total, end)
+    inputs["HOLD"] = [(0.0, 1), (edge(0) - 5, 0), (edge(writes - 1) + 25, 1), (edge(writes + holds) - 5, 0)]
+    for pin, bit in assist.items():
+        inputs[pin] = [(0.0, bit)]
+    accesses = [(index, index, 1) for index in range(writes)] + [(writes + holds + index, index, 0) for index in range(reads)]
+    for index, address, write in accesses:
+        change = edge(index) - PERIOD / 2
+        for bit in range(5):
+            inputs[f"A{bit}"].append((change, (address >> bit) & 1))
+        inputs["WE"].append((change, write))
+        if write:
+            for bit in range(8):
+                inputs[f"D{bit}"].append((change, (word_data(address) >> bit) & 1))
+
+    # supply: access level, 0.6 V only while HOLD is high
+    down, up = edge(writes - 1) + 30, edge(writes + holds) - 20
+    supply = f"pwl(0 {{vdd}} {down:g}n {{vdd}} {down + 10:g}n 0.6 {up - 10:g}n 0.6 {up:g}n {{vdd}})"
+    lines = macro_header("* macro_pattern: 32 writes, hold at 0.6 V, 32 reads", supply)
+    lines += ["* stimulus"] + drive(inputs) + [""]
+
+    # cells start at the opposite of the data written over them
+    expected = {}
+    for address in range(32):
+        for bit in range(8):
+            expected[cell_of(address, bit)] = (word_data(address) >> bit) & 1
+    lines += ["* every cell starts at the opposite of its data"] + array_ic(lambda column, row: 1 - expected[(column, row)])
+
+    saves = ["vdd", "vdd#branch", "clk"] + [f"q{bit}" for bit in range(8)]
+    saves += [f"xm.xcol{column}.xc{row}.q" for column in range(16) for row in ROWS]
+    lines += ["", "* analysis", ".control"]
+    lines += [f"save {' '.join(saves[start:start + 8])}" for start in range(0, len(saves), 8)]
+    lines += [f"tran 0.5n {end:g}n", "let half = vdd[0]/2", "let last = length(time) - 1", ""]
+
+    # read data, sampled just before the next edge
+    lines += ["* read data against the written data", "let read_errors = 0"]
+    for index, address, write in accesses:
+        if write:
+            continue
+        when = edge(index) + PERIOD - 1
+        for bit in range(8):
+            lines.append(f"meas tran r{address}_{bit} find v(q{bit}) at={when:g}n")
+            test = "lt" if (word_data(address) >> bit) & 1 else "gt"
+            lines.append(f"let read_errors = read_errors + (r{address}_{bit} {test} half)")
+    lines += ["", "* every cell against its data at the end", "let cell_errors = 0"]
+    for (column, row), bit in sorted(expected.items()):
+        test = "lt" if bit else "gt"
+        lines.append(f"let cell_errors = cell_errors + (v(xm.xcol{column}.xc{row}.q)[last] {test} half)")
+    lines += ["let errors = read_errors + cell_errors", "print read_errors cell_errors errors", ""]
+
+    # energy of the access cycles, hold interval left out
+    first, hold_start, hold_end = edge(0) - PERIOD / 2, edge(writes), edge(writes + holds)
+    lines += [
+        "* energy per access over the 64 access cycles",
+        f"meas tran charge_write integ vdd#branch from={first:g}n to={hold_start:g}n",
+        f"meas tran charge_read integ vdd#branch from={hold_end:g}n to={edge(total):g}n",
+        f"let energy_pj = -vdd[0]*(charge_write + charge_read)/{writes + reads}*1e12",
+        "print energy_pj",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+
+def read_access():
+    """Six reads alternating between a word of 0s and a word of 1s, each on its worst background."""
+    reads = 6
+    end = edge(reads) + 10
+    inputs = {pin: [(0.0, 0)] for pin in PINS_IN}
+    inputs["CLK"] = clock(reads, end)
+    inputs["HOLD"] = [(0.0, 1), (edge(0) - 5, 0)]
+    inputs["ASSIST0"] = [(0.0, 1)]
+    for index in range(reads):
+        inputs["A0"].append((edge(index) - PERIOD / 2, index & 1))
+    lines = macro_header("* read_access: clock to latched data for a 0 and a 1, worst backgrounds", "{vdd}")
+    lines += ["* stimulus"] + drive(inputs) + [""]
+
+    # word 0 (A0 low) holds 0s over 1s, word 1 (A0 high) holds 1s over 0s
+    def state(column, row):
+        odd = column & 1
+        return odd if row == 0 else 1 - odd
+
+    lines += ["* row 0 against the opposite value in rows 1 to 15"] + array_ic(state)
+    saves = ["vdd", "clk"] + [f"q{bit}" for bit in range(8)]
+    lines += ["", "* analysis", ".control", "save " + " ".join(saves), f"tran 0.5n {end:g}n", "let half = vdd[0]/2", ""]
+
+    # the first read sets Q from an unknown start, so the later five are timed
+    lines += ["* clock 50% to every output 50%, slowest of each read"]
+    times = []
+    for index in range(1, reads):
+        edge_text = "rise" if index & 1 else "fall"
+        for bit in range(8):
+            name = f"t{index}_{bit}"
+            lines.append(f"meas tran {name} when v(q{bit})=half {edge_text}=1 td={edge(index):g}n")
+            times.append(name)
+    lines += extreme("t_last", times[:8], True)
+    lines += [f"let access1_ns = t_last*1e9 - {edge(1):g}"]
+    for index in range(2, reads):
+        lines += extreme("t_last", times[(index - 1) * 8:index * 8], True)
+        lines.append(f"let access{index}_ns = t_last*1e9 - {edge(index):g}")
+    lines += extreme("access_ns", [f"access{index}_ns" for index in range(1, reads)], True)
+    lines += ["print access_ns", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def standby():
+    """Two macros in standby at the deck's supply, one holding all 0s and one all 1s."""
+    end = 200
+    lines = [
+        "* standby: macro current with HOLD asserted, array all 0 and all 1",
+        NOTICE,
+        "",
+        ".include ../spice/ilistor.sp",
+        "",
+        "* supplies, one for each macro",
+        "vdd0 vdd0 0 {vdd}",
+        "vdd1 vdd1 0 {vdd}",
+        "vdrv vdrv 0 {vdd}",
+        "",
+        "* pins: clock low, HOLD high, every other input low",
+        "xtie_hi hold vdrv 0 sg13g2_tiehi",
+        "xtie_lo low vdrv 0 sg13g2_tielo",
+        "",
+    ]
+    lows = " ".join(["low"] * 15)
+    for index in (0, 1):
+        outs = " ".join(f"q{index}_{bit}" for bit in range(8))
+        lines.append(f"xm{index} {lows} {outs} hold low low low {lows[:-4]} vdd{index} 0 ilistor")
+    lines += [""]
+    for index in (0, 1):
+        lines += [f"* macro {index}, every cell at {index}"]
+        for column in range(16):
+            lines += cell_ic(f"xm{index}.xcol{column}", [index] * 16)
+    saves = ["vdd0#branch", "vdd1#branch", "vdrv"]
+    saves += [f"xm{index}.xcol{column}.xc{row}.q" for index in (0, 1) for column in range(16) for row in ROWS]
+    lines += ["", "* analysis", ".control"]
+    lines += [f"save {' '.join(saves[start:start + 8])}" for start in range(0, len(saves), 8)]
+    lines += [f"tran 1n {end}n", "let half = vdrv[0]/2", "let last = length(time) - 1", ""]
+    lines += [
+        "* current over the last half, after the start has settled",
+        f"meas tran i0 avg vdd0#branch from={end / 2:g}n to={end}n",
+        f"meas tran i1 avg vdd1#branch from={end / 2:g}n to={end}n",
+        "let current0 = -i0*1e6",
+        "let current1 = -i1*1e6",
+        *extreme("istandby_ua", ["current0", "current1"], True),
+        "",
+        "* cells that left their state",
+        "let changed = 0",
+    ]
+    for index in (0, 1):
+        test = "lt" if index else "gt"
+        for column in range(16):
+            for row in ROWS:
+                lines.append(f"let changed = changed + (v(xm{index}.xcol{column}.xc{row}.q)[last] {test} half)")
+    lines += ["print current0 current1 istandby_ua changed", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+DECKS = {"pair_write.sp": pair_write, "macro_pattern.sp": macro_pattern, "read_access.sp": read_access, "standby.sp": standby}
+
+
+def main(argv):
+    """Write every deck, or with --check only report the ones that differ."""
+    check = "--check" in argv
+    stale = []
+    for name, make in DECKS.items():
+        path = HERE / name
+        text = make()
+        if check:
+            if not path.exists() or path.read_text() != text:
+                stale.append(name)
+            continue
+        path.write_text(text)
+        print(f"wrote {path.relative_to(HERE.parent)}")
+    if stale:
+        print("out of date: " + ", ".join(stale))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, and
+a second review of the plan added three cases (C1 to C3). Each finding below is
+covered by a bench or a row, or is still open. The covering run is named where
+one was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 42
+
+   * - No.
+     - Severity
+     - Failing case and fix
+     - Covered by
+   * - R1
+     - serious
+     - A write's rail droop reaches the written column's 15 neighbours, whose
+       Q sits on the drooping rail. The gate, I1 and I2 are sized together,
+       and pair_write puts every neighbour at the old value in both directions.
+     - pair_write prints flips and neighbour_margin_mv; the project rows
+       neighbour_margin_mean and neighbour_margin_spread hold mean minus
+       4 sigma above zero at every corner.
+   * - R2
+     - serious
+     - The test engine would compare read data one edge early.
+     - Not built yet. The rule (compare at edge n+2, FAIL_ADDR = 31 case) is
+       listed with the March C- engine in signoff/pending.
+   * - R3
+     - serious
+     - CI would pass its run and total time.
+     - The hold and read-back sit inside the 64-access pattern. The CPU time
+       of each bench is recorded under runs/.
+   * - R4
+     - moderate
+     - HOLD sampled at clock edges admits one stale access.
+     - The control block gates the clock with a latch transparent while CLK
+       is low. macro_pattern runs three clock edges with HOLD high, and
+       control_path counts clock edges that pass while HOLD is high.
+   * - R5
+     - moderate
+     - The weak opposite-type rail devices give the assist code no effect at
+       0.75 V.
+     - Binary-weighted long-channel legs of the strong devices' type are
+       enabled by the code. The run at codes 0 and 3 is recorded under runs/.
+   * - R6
+     - moderate
+     - The standby figure would rest on an arbitrary array state.
+     - standby simulates one macro with every cell at 0 and one with every
+       cell at 1, reports the larger current, and counts cells that changed.
+   * - R7
+     - moderate
+     - Read SNM on ideal rails misses the footer's drop.
+     - snm_read feeds I1 through the column's header and footer. A column
+       writing 1 switches only its footer and one writing 0 only its header.
+   * - R8
+     - moderate
+     - No row measured the read against its latch pulse.
+     - pair_write prints read_slack_ns; the rows read_slack_mean and
+       read_slack_spread hold mean minus 4 sigma above zero.
+   * - R9
+     - moderate
+     - The model had no fit away from tt and 27 C.
+     - Not built yet; listed with the model in signoff/pending.
+   * - R10
+     - moderate
+     - Mean minus 4 sigma of the smaller SNM lobe is a 3.2-sigma point.
+     - Both SNM benches print each lobe beside snm_mv, and the cell is sized
+       on each lobe with the 30-sample sigma times 1.34.
+   * - R11
+     - moderate
+     - The model would time failures against the clock instead of the
+       self-timed windows.
+     - Not built yet; listed with the model in signoff/pending.
+   * - C1
+     - serious
+     - No row checked that a 4-sigma write finishes inside the word-line
+       pulse, which shrinks at the fast corners.
+     - pair_write prints write_slack_ns (word-line fall less the flip
+       completed to 90%, worse direction and pattern); the rows
+       write_slack_mean and write_slack_spread hold mean minus 4 sigma above
+       zero at every corner.
+   * - C2
+     - moderate
+     - With one neighbour at the old value and 14 at the new, the drooping
+       rail carries less charge and rises faster, so the lone neighbour sees
+       a larger overshoot than in the all-old pattern.
+     - pair_write also writes a column with one neighbour at the old value
+       and 14 at the new, in both directions; its flips and margins enter the
+       same figures.
+   * - C3
+     - moderate
+     - V(QB) - V(Q) is not linear in mismatch and overstates the distance to
+       a flip.
+     - pair_write also prints neighbour_q_margin_mv, the Q level at which a
+       replica neighbour loses its state under its own swept rail less the
+       neighbours' peak Q; the rows neighbour_flip_margin_mean and
+       neighbour_flip_margin_spread hold it above zero at mean minus 4 sigma.
