@@ -30,75 +30,88 @@ def checkerboard(first):
     return [(first + row) % 2 for row in ROWS]
 
 
-PAIR_WRITE_CIRCUIT = """\
-.param dat=1
+WORD_LINES = "wl0 " + " ".join(["lo"] * 15) + " wlb0 " + " ".join(["hi"] * 15)
+
+PAIR_WRITE_CIRCUIT = f"""\
+.param assist=1
 
 * supply
-vdd vdd 0 {vdd}
+vdd vdd 0 {{vdd}}
 
-* column under test
-* Rows 1 to 15 stay closed, so only row 0 is accessed.
-.subckt column WL WLB PREB WSEL WSELB DIN SEL SELB SN SO AS0 AS1 ASB0 ASB1 VDD VSS
-XS WL VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ WLB VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ PREB WSEL WSELB DIN SEL SELB AS0 AS1 ASB0 ASB1 SN SO VDD VSS slice
-.ends column
-
-* stimulus
+* clock, a write edge at 1 ns and a read edge at 21 ns
 * Ideal sources feed kit buffers, so every line sees a real driver.
-vclk_wl  wl_in  0 pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0 22n 0 22.1n {vdd} 28n {vdd} 28.1n 0)
-vclk_pre pre_in 0 pwl(0 0 1.5n 0 1.6n {vdd} 9.5n {vdd} 9.6n 0 21.5n 0 21.6n {vdd} 29.5n {vdd} 29.6n 0)
-vclk_ws  ws_in  0 pwl(0 0 1.8n 0 1.9n {vdd} 8.4n {vdd} 8.5n 0)
-vclk_lat lat_in 0 pwl(0 0 26.5n 0 26.6n {vdd} 27.5n {vdd} 27.6n 0)
-xbwl  wl   wl_in  vdd 0 sg13g2_buf_8
-xbwlb wlb  wl_in  vdd 0 sg13g2_inv_8
-xbpre preb pre_in vdd 0 sg13g2_buf_4
-xbws  ws   ws_in  vdd 0 sg13g2_buf_4
-xbwsb wsb  ws_in  vdd 0 sg13g2_inv_4
-xblat lat  lat_in vdd 0 sg13g2_buf_2
+vclk clk_in 0 pwl(0 0 1n 0 1.1n {{vdd}} 11n {{vdd}} 11.1n 0 21n 0 21.1n {{vdd}} 31n {{vdd}} 31.1n 0)
+vwe  we_in  0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0)
+xbclk clkg clk_in vdd 0 sg13g2_buf_4
+xbwe  wef  we_in  vdd 0 sg13g2_buf_1
 
-* static lines
+* timing, and row 0 driven from the word-line window
+* The row decoder's own timing is covered by wl_timing. Here only the window's
+* width matters, so kit buffers stand in for the selected row's driver.
 xtie_hi hi vdd 0 sg13g2_tiehi
 xtie_lo lo vdd 0 sg13g2_tielo
+xpulse clkg wef preb wlen wcol lat vdd 0 pulse_gen
+xbwl  wl0  wlen vdd 0 sg13g2_buf_4
+xbwlb wlb0 wlen vdd 0 sg13g2_inv_4
+xcwl  wl0  0 cparasitic c=16f
+xcwlb wlb0 0 cparasitic c=16f
 
-* wire loads of the lines, 16 columns of 5 um
-cwl  wl  0 16f
-cwlb wlb 0 16f
-cpre preb 0 16f
-cws  ws  0 16f
-cwsb wsb 0 16f
+* column write select, A0 low
+xbws  ws  wcol vdd 0 sg13g2_buf_4
+xbwsb wsb wcol vdd 0 sg13g2_inv_4
 
-* pairs, default assist code 1
+* assist code, static
+vas0 as0_in 0 {{vdd*(assist - 2*floor(assist/2))}}
+vas1 as1_in 0 {{vdd*floor(assist/2)}}
+xbas0  as0  as0_in vdd 0 sg13g2_buf_1
+xbas1  as1  as1_in vdd 0 sg13g2_buf_1
+xbasb0 asb0 as0_in vdd 0 sg13g2_inv_1
+xbasb1 asb1 as1_in vdd 0 sg13g2_inv_1
+
+* wire loads of the lines across 16 columns of 5 um
+xcpre preb 0 cparasitic c=16f
+xcws  ws   0 cparasitic c=16f
+xcwsb wsb  0 cparasitic c=16f
+xclat lat  0 cparasitic c=16f
+
+* pairs
 * xa and xah form one pair, xb and xbh another; xc and xd stand alone.
-xa  wl wlb preb ws wsb hi hi lo sna soa hi lo lo hi vdd 0 column
-xah wl wlb preb lo hi hi lo hi sna soa hi lo lo hi vdd 0 column
-xb  wl wlb preb ws wsb lo hi lo snb sob hi lo lo hi vdd 0 column
-xbh wl wlb preb lo hi lo lo hi snb sob hi lo lo hi vdd 0 column
-xc  wl wlb preb ws wsb hi hi lo snc soc hi lo lo hi vdd 0 column
-xd  wl wlb preb ws wsb lo hi lo snd sod hi lo lo hi vdd 0 column
+xa  {WORD_LINES} preb ws wsb hi hi lo as0 as1 asb0 asb1 sna soa vdd 0 slice
+xah {WORD_LINES} preb lo hi hi lo hi as0 as1 asb0 asb1 sna soa vdd 0 slice
+xb  {WORD_LINES} preb ws wsb lo hi lo as0 as1 asb0 asb1 snb sob vdd 0 slice
+xbh {WORD_LINES} preb lo hi lo lo hi as0 as1 asb0 asb1 snb sob vdd 0 slice
+xc  {WORD_LINES} preb ws wsb hi hi lo as0 as1 asb0 asb1 snc soc vdd 0 slice
+xd  {WORD_LINES} preb ws wsb lo hi lo as0 as1 asb0 asb1 snd sod vdd 0 slice
 
+""" + """
 * neighbour replicas
-* Each is a closed cell whose own rail is swept after the transient, to find
-* the level at which a neighbour holding the old value loses it.
-xr0 vdd 0 vdd vdd rail0 vdd 0 bitcell
-xr1 vdd 0 vdd rail1 0 vdd 0 bitcell
-vrail0 rail0 0 0
-vrail1 rail1 0 {vdd}
-.nodeset v(xr0.q)=0 v(xr0.qb)={vdd} v(xr1.q)={vdd} v(xr1.qb)=0
+* Each is a closed cell on rails of its own, which one sweep after the
+* transient moves to find the level at which a neighbour holding the old value
+* loses it. The sweep starts where only the held state is stable (xr0 with
+* VVDD at 0.25 V, xr1 with VGND at 0.5 V), so no guess can start it in the
+* other state.
+xr0 vdd 0 vdd rvdd0 rgnd0 vdd 0 bitcell
+xr1 vdd 0 vdd rvdd1 rgnd1 vdd 0 bitcell
+vsweep sweep 0 0
+brvdd0 rvdd0 0 v = min(vdd, 0.25 + 5*v(sweep))
+brgnd0 rgnd0 0 v = max(0, v(sweep) - 0.2)
+brgnd1 rgnd1 0 v = max(0, 0.5 - 5*v(sweep))
+brvdd1 rvdd1 0 v = min(vdd, vdd + 0.2 - v(sweep))
+.nodeset v(xpulse.run)=0
 """
 
 # Start states: (instance, states by row, comment)
 PAIR_WRITE_STATES = [
-    ("xa.xs", [0] * 16, "written column, 1 over 0, every neighbour at 0"),
-    ("xah.xs", checkerboard(0), "half-selected partner of xa, row 0 at 0"),
-    ("xb.xs", [1] * 16, "written column, 0 over 1, every neighbour at 1"),
-    ("xbh.xs", checkerboard(1), "half-selected partner of xb, row 0 at 1"),
-    ("xc.xs", [0, 0] + [1] * 14, "written column, 1 over 0, one neighbour at 0 and 14 at 1"),
-    ("xd.xs", [1, 1] + [0] * 14, "written column, 0 over 1, one neighbour at 1 and 14 at 0"),
+    ("xa", [0] * 16, "written column, 1 over 0, every neighbour at 0"),
+    ("xah", checkerboard(0), "half-selected partner of xa, row 0 at 0"),
+    ("xb", [1] * 16, "written column, 0 over 1, every neighbour at 1"),
+    ("xbh", checkerboard(1), "half-selected partner of xb, row 0 at 1"),
+    ("xc", [0, 0] + [1] * 14, "written column, 1 over 0, one neighbour at 0 and 14 at 1"),
+    ("xd", [1, 1] + [0] * 14, "written column, 0 over 1, one neighbour at 1 and 14 at 0"),
 ]
 
 # Written cell of each column: (instance, value written)
-WRITTEN = {"xa.xs": 1, "xb.xs": 0, "xc.xs": 1, "xd.xs": 0}
+WRITTEN = {"xa": 1, "xb": 0, "xc": 1, "xd": 0}
 
 
 def pair_write():
@@ -110,20 +123,20 @@ def pair_write():
         lines += [f"* {comment}"] + cell_ic(instance, states)
 
     # analysis
-    nodes = ["vdd", "wl", "lat", "soa", "sob", "xa.xs.vgnd", "xb.xs.vvdd", "xr0.q", "xr0.qb", "xr1.q", "xr1.qb"]
+    nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xr0.q", "xr0.qb", "xr1.q", "xr1.qb", "rgnd0", "rvdd1"]
     for instance, states, _ in PAIR_WRITE_STATES:
         nodes += [f"{instance}.xc{row}.{node}" for row in ROWS for node in ("q", "qb")]
     lines += ["", "* analysis", ".control"]
     lines += [f"save {' '.join(nodes[start:start + 8])}" for start in range(0, len(nodes), 8)]
-    lines += ["tran 100p 32n", "let half = v(vdd)[0]/2", "let last = length(time) - 1", ""]
+    lines += ["tran 200p 40n", "let half = v(vdd)[0]/2", "let last = length(time) - 1", ""]
 
     # write timing, WL 50% to the crossing of Q and QB
     lines += [
         "* write timing",
-        "meas tran t_wl when v(wl)=half rise=1",
-        "meas tran t_wl_end when v(wl)=half fall=1",
-        "meas tran t_flip1 when v(xa.xs.xc0.q)=v(xa.xs.xc0.qb) cross=1",
-        "meas tran t_flip0 when v(xb.xs.xc0.q)=v(xb.xs.xc0.qb) cross=1",
+        "meas tran t_wl when v(wl0)=half rise=1",
+        "meas tran t_wl_end when v(wl0)=half fall=1",
+        "meas tran t_flip1 when v(xa.xc0.q)=v(xa.xc0.qb) cross=1",
+        "meas tran t_flip0 when v(xb.xc0.q)=v(xb.xc0.qb) cross=1",
         "let write1_ns = (t_flip1 - t_wl)*1e9",
         "let write0_ns = (t_flip0 - t_wl)*1e9",
         *extreme("write_ns", ["write1_ns", "write0_ns"], True),
@@ -133,10 +146,10 @@ def pair_write():
         "let done_lo = 0.2*half",
     ]
     for instance, value in WRITTEN.items():
-        name = instance.split(".")[0]
+        name = instance
         level, edge = ("done_hi", "rise") if value else ("done_lo", "fall")
         lines.append(f"meas tran t_done_{name} when v({instance}.xc0.q)={level} {edge}=1")
-    lines += extreme("t_done", [f"t_done_{instance.split('.')[0]}" for instance in WRITTEN], True)
+    lines += extreme("t_done", [f"t_done_{instance}" for instance in WRITTEN], True)
     lines += [
         "let write_slack_ns = (t_wl_end - t_done)*1e9",
         "print write1_ns write0_ns write_ns write_slack_ns",
@@ -150,7 +163,7 @@ def pair_write():
         if instance not in WRITTEN:
             continue
         old = 1 - WRITTEN[instance]
-        name = instance.split(".")[0]
+        name = instance
         for row in ROWS[1:]:
             if states[row] != old:
                 continue
@@ -169,8 +182,8 @@ def pair_write():
     lines += extreme("margin", margins, False) + extreme("q_peak", peaks, True) + extreme("q_low", lows, False)
     lines += [
         "let neighbour_margin_mv = 1000*margin",
-        "meas tran peak_vgnd max v(xa.xs.vgnd) from=0 to=20n",
-        "meas tran low_vvdd min v(xb.xs.vvdd) from=0 to=20n",
+        "meas tran peak_vgnd max v(xa.vgnd) from=0 to=20n",
+        "meas tran low_vvdd min v(xb.vvdd) from=0 to=20n",
         "print neighbour_margin_mv",
         "",
     ]
@@ -179,7 +192,7 @@ def pair_write():
     lines += [
         "* read of the written cells, LAT's start less SO's crossing",
         "meas tran t_lat when v(lat)=half rise=1",
-        "meas tran t_sense when v(sob)=half rise=1 td=20n",
+        "meas tran t_sense when v(sob)=half rise=1 td=21n",
         "let read_slack_ns = (t_lat - t_sense)*1e9",
         "meas tran so_a find v(soa) when v(lat)=half fall=1",
         "meas tran so_b find v(sob) when v(lat)=half fall=1",
@@ -206,18 +219,19 @@ def pair_write():
 
     # static flip level of a neighbour against its own drooped rail
     lines += [
-        "* flip level of a replica neighbour, swept on its own rail",
-        "dc vrail0 0.15 0.55 0.005",
-        "meas dc rail_flip0 when v(xr0.q)=v(xr0.qb) cross=1",
-        "let rail_kept0 = rail_flip0 - 0.005",
-        "meas dc q_flip0 find v(xr0.q) at=rail_kept0",
-        "dc vrail1 0.6 0.2 -0.005",
-        "meas dc rail_flip1 when v(xr1.q)=v(xr1.qb) cross=1",
-        "let rail_kept1 = rail_flip1 + 0.005",
-        "meas dc q_flip1 find v(xr1.q) at=rail_kept1",
+        "* flip level of a replica neighbour, its Q at the last 10 mV step that keeps the state",
+        "dc vsweep 0 0.7 0.01",
+        "meas dc sweep_flip0 when v(xr0.q)=v(xr0.qb) cross=1",
+        "meas dc sweep_flip1 when v(xr1.q)=v(xr1.qb) cross=1",
+        "let sweep_kept0 = sweep_flip0 - 0.01",
+        "let sweep_kept1 = sweep_flip1 - 0.01",
+        "meas dc q_flip0 find v(xr0.q) at=sweep_kept0",
+        "meas dc q_flip1 find v(xr1.q) at=sweep_kept1",
+        "meas dc rail_flip0 find v(rgnd0) at=sweep_flip0",
+        "meas dc rail_flip1 find v(rvdd1) at=sweep_flip1",
         "setplot tran1",
         "let margin_held0 = dc1.q_flip0 - q_peak",
-        "let margin_held1 = q_low - dc2.q_flip1",
+        "let margin_held1 = q_low - dc1.q_flip1",
         *extreme("q_margin", ["margin_held0", "margin_held1"], False),
         "let neighbour_q_margin_mv = 1000*q_margin",
         "print neighbour_q_margin_mv",
@@ -271,9 +285,16 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
+# A whole-macro run at reltol 1e-4 costs about 35 s of CPU a clock cycle. At
+# 1e-3 it costs about 18 s, and the pattern's errors and energy agreed within
+# 0.5% on a five-cycle pattern at tt.
+LOOSE = ["* tolerances loosened for the whole macro, which only passes or fails a pattern",
+         ".option reltol=1e-3 vntol=1e-5 abstol=1e-11"]
+
+
 def macro_header(title, supply):
     """The macro, its supplies and the drivers of its pins, for one instance xm."""
-    lines = [title, NOTICE, "", ".include ../spice/ilistor.sp", "", "* supplies",
+    lines = [title, NOTICE, "", ".include ../spice/ilistor.sp", "", *LOOSE, "", "* supplies",
              "* The drivers have their own supply, so the macro's energy is taken alone.",
              f"vdd vdd 0 {supply}", f"vdrv vdrv 0 {supply}", ""]
     lines += ["* pin drivers, kit buffers fed by sources with real edges"]
@@ -283,11 +304,12 @@ def macro_header(title, supply):
     lines += ["", "* outputs loaded by a kit buffer and 10 fF of wire each"]
     for bit in range(8):
         lines.append(f"xl_q{bit} q{bit}_load q{bit} vdrv 0 sg13g2_buf_1")
-        lines.append(f"cq{bit} q{bit} 0 10f")
+        lines.append(f"xcq{bit} q{bit} 0 cparasitic c=10f")
     pins = " ".join(pin.lower() for pin in ["CLK"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(8)] + ["WE"])
     pins += " " + " ".join(f"q{bit}" for bit in range(8)) + " hold assist0 assist1 "
     pins += " ".join(["test_lo"] * len(TEST_SIDE))
-    lines += ["", "* macro", f"xm {pins} vdd 0 ilistor", ""]
+    lines += ["", "* macro", f"xm {pins} vdd 0 ilistor"]
+    lines += ["* The pulse generator's run latch has a metastable operating point, so the", "* solver is steered to its idle state.", ".nodeset v(xm.xpulse.run)=0", ""]
     return lines
 
 
@@ -311,8 +333,7 @@ def array_ic(state):
     return lines
 
 
-def macro_pattern():
-    writes, holds, reads = 32, 3, 32
+def macro_pattern(writes=32, holds=3, reads=32):
     total = writes + holds + reads
     end = edge(total) + 10
     assist = {"ASSIST0": 1, "ASSIST1": 0}
@@ -334,15 +355,18 @@ def macro_pattern():
     # supply: access level, 0.6 V only while HOLD is high
     down, up = edge(writes - 1) + 30, edge(writes + holds) - 20
     supply = f"pwl(0 {{vdd}} {down:g}n {{vdd}} {down + 10:g}n 0.6 {up - 10:g}n 0.6 {up:g}n {{vdd}})"
-    lines = macro_header("* macro_pattern: 32 writes, hold at 0.6 V, 32 reads", supply)
+    lines = macro_header(f"* macro_pattern: {writes} writes, hold at 0.6 V, {reads} reads", supply)
     lines += ["* stimulus"] + drive(inputs) + [""]
 
     # cells start at the opposite of the data written over them
-    expected = {}
+    start, expected = {}, {}
     for address in range(32):
         for bit in range(8):
-            expected[cell_of(address, bit)] = (word_data(address) >> bit) & 1
-    lines += ["* every cell starts at the opposite of its data"] + array_ic(lambda column, row: 1 - expected[(column, row)])
+            data = (word_data(address) >> bit) & 1
+            start[cell_of(address, bit)] = 1 - data
+            # a cell that this pattern does not write keeps its start state
+            expected[cell_of(address, bit)] = data if address < writes else 1 - data
+    lines += ["* every cell starts at the opposite of its data"] + array_ic(lambda column, row: start[(column, row)])
 
     saves = ["vdd", "vdd#branch", "clk"] + [f"q{bit}" for bit in range(8)]
     saves += [f"xm.xcol{column}.xc{row}.q" for column in range(16) for row in ROWS]
@@ -431,6 +455,8 @@ def standby():
         "",
         ".include ../spice/ilistor.sp",
         "",
+        *LOOSE,
+        "",
         "* supplies, one for each macro",
         "vdd0 vdd0 0 {vdd}",
         "vdd1 vdd1 0 {vdd}",
@@ -445,7 +471,7 @@ def standby():
     for index in (0, 1):
         outs = " ".join(f"q{index}_{bit}" for bit in range(8))
         lines.append(f"xm{index} {lows} {outs} hold low low low {lows[:-4]} vdd{index} 0 ilistor")
-    lines += [""]
+    lines += [".nodeset v(xm0.xpulse.run)=0 v(xm1.xpulse.run)=0", ""]
     for index in (0, 1):
         lines += [f"* macro {index}, every cell at {index}"]
         for column in range(16):

@@ -3,6 +3,9 @@
 
 .include ../spice/ilistor.sp
 
+* tolerances loosened for the whole macro, which only passes or fails a pattern
+.option reltol=1e-3 vntol=1e-5 abstol=1e-11
+
 * supplies
 * The drivers have their own supply, so the macro's energy is taken alone.
 vdd vdd 0 {vdd}
@@ -33,24 +36,27 @@ xtie_lo test_lo vdrv 0 sg13g2_tielo
 
 * outputs loaded by a kit buffer and 10 fF of wire each
 xl_q0 q0_load q0 vdrv 0 sg13g2_buf_1
-cq0 q0 0 10f
+xcq0 q0 0 cparasitic c=10f
 xl_q1 q1_load q1 vdrv 0 sg13g2_buf_1
-cq1 q1 0 10f
+xcq1 q1 0 cparasitic c=10f
 xl_q2 q2_load q2 vdrv 0 sg13g2_buf_1
-cq2 q2 0 10f
+xcq2 q2 0 cparasitic c=10f
 xl_q3 q3_load q3 vdrv 0 sg13g2_buf_1
-cq3 q3 0 10f
+xcq3 q3 0 cparasitic c=10f
 xl_q4 q4_load q4 vdrv 0 sg13g2_buf_1
-cq4 q4 0 10f
+xcq4 q4 0 cparasitic c=10f
 xl_q5 q5_load q5 vdrv 0 sg13g2_buf_1
-cq5 q5 0 10f
+xcq5 q5 0 cparasitic c=10f
 xl_q6 q6_load q6 vdrv 0 sg13g2_buf_1
-cq6 q6 0 10f
+xcq6 q6 0 cparasitic c=10f
 xl_q7 q7_load q7 vdrv 0 sg13g2_buf_1
-cq7 q7 0 10f
+xcq7 q7 0 cparasitic c=10f
 
 * macro
 xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we q0 q1 q2 q3 q4 q5 q6 q7 hold assist0 assist1 test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo vdd 0 ilistor
+* The pulse generator's run latch has a metastable operating point, so the
+* solver is steered to its idle state.
+.nodeset v(xm.xpulse.run)=0
 
 * stimulus
 v_clk clk_in 0 pwl(0n 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0 90n 0 90.1n {vdd} 110n {vdd} 110.1n 0 130n 0 130.1n {vdd} 150n {vdd} 150.1n 0 170n 0 170.1n {vdd} 190n {vdd} 190.1n 0 210n 0 210.1n {vdd} 230n {vdd} 230.1n 0)

@@ -106,8 +106,8 @@ XGIP CLKG CLKGB VDD VDD sg13_lv_pmos w=5.00u l=0.15u ng=4
 
 * clock wire loads
 * estimated, 50 um across two rows of flops
-CWCLKG CLKG VSS 10f
-CWCLKGB CLKGB VSS 10f
+XCWCLKG CLKG VSS cparasitic c=10f
+XCWCLKGB CLKGB VSS cparasitic c=10f
 
 * address flops
 XFA1 AM1 CLKG CLKGB AR1 VDD VSS control_flop

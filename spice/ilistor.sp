@@ -73,27 +73,27 @@ XLAT6 SO6 LAT Q6 VDD VSS latch
 XLAT7 SO7 LAT Q7 VDD VSS latch
 
 * wire loads of the lines across the 16 columns, 80 um each
-CPREB PREB VSS 16f
-CWSEL0 WSEL0 VSS 16f
-CWSEL0B WSEL0B VSS 16f
-CWSEL1 WSEL1 VSS 16f
-CWSEL1B WSEL1B VSS 16f
-CSEL0 SEL0 VSS 16f
-CSEL0B SEL0B VSS 16f
-CSEL1 SEL1 VSS 16f
-CSEL1B SEL1B VSS 16f
-CAS0 AS0 VSS 16f
-CAS1 AS1 VSS 16f
-CASB0 ASB0 VSS 16f
-CASB1 ASB1 VSS 16f
-CLAT LAT VSS 16f
+XCPREB PREB VSS cparasitic c=16f
+XCWSEL0 WSEL0 VSS cparasitic c=16f
+XCWSEL0B WSEL0B VSS cparasitic c=16f
+XCWSEL1 WSEL1 VSS cparasitic c=16f
+XCWSEL1B WSEL1B VSS cparasitic c=16f
+XCSEL0 SEL0 VSS cparasitic c=16f
+XCSEL0B SEL0B VSS cparasitic c=16f
+XCSEL1 SEL1 VSS cparasitic c=16f
+XCSEL1B SEL1B VSS cparasitic c=16f
+XCAS0 AS0 VSS cparasitic c=16f
+XCAS1 AS1 VSS cparasitic c=16f
+XCASB0 ASB0 VSS cparasitic c=16f
+XCASB1 ASB1 VSS cparasitic c=16f
+XCLAT LAT VSS cparasitic c=16f
 * data lines span one pair, 10 um
-CDIN0 DIN0 VSS 2f
-CDIN1 DIN1 VSS 2f
-CDIN2 DIN2 VSS 2f
-CDIN3 DIN3 VSS 2f
-CDIN4 DIN4 VSS 2f
-CDIN5 DIN5 VSS 2f
-CDIN6 DIN6 VSS 2f
-CDIN7 DIN7 VSS 2f
+XCDIN0 DIN0 VSS cparasitic c=2f
+XCDIN1 DIN1 VSS cparasitic c=2f
+XCDIN2 DIN2 VSS cparasitic c=2f
+XCDIN3 DIN3 VSS cparasitic c=2f
+XCDIN4 DIN4 VSS cparasitic c=2f
+XCDIN5 DIN5 VSS cparasitic c=2f
+XCDIN6 DIN6 VSS cparasitic c=2f
+XCDIN7 DIN7 VSS cparasitic c=2f
 .ends ilistor

@@ -73,8 +73,8 @@ XSN SO SN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 
 * wire loads
 * estimated at the far end of the column until the slice is drawn
-CBL BL VSS 12f
-CVVDD VVDD VSS 10f
-CVGND VGND VSS 10f
-CSN SN VSS 3f
+XCBL BL VSS cparasitic c=12f
+XCVVDD VVDD VSS cparasitic c=10f
+XCVGND VGND VSS cparasitic c=10f
+XCSN SN VSS cparasitic c=3f
 .ends slice

@@ -1,0 +1,97 @@
+# ilistor
+
+ilistor is a 256-bit low-voltage SRAM hard macro for an always-on sensor hub in
+IHP SG13G2. It reads and writes from 0.75 V to 1.32 V over 0 to 85 C and keeps
+its data at 0.6 V with HOLD asserted. The cell is a single-ended 6T whose one
+access device is a transmission gate, and the write is assisted by gated
+feedback: during a write only the written column's storage inverter is weakened,
+by letting one of its rails droop. Every circuit is SPICE on sg13_lv devices.
+
+```
+   A[4:0] D[7:0] WE HOLD ASSIST[1:0]
+        |
+   +----v---------------------------+
+   | control: input flops, test     |
+   | mux, clock gate for HOLD       |
+   +--+-----------+-----------+-----+
+ CLK->|           |           |
+   +--v-------+ +-v---------+ |
+   | pulse_gen| | row_dec   | |
+   | PRE WLEN | | 16x WL/WLB| |
+   | WCOL LAT | +-----+-----+ |
+   +----+-----+       |       |
+        |      +------v-------v---------+
+        +----->| 16 x slice (column):   |
+               | 16 cells, gating,      |
+               | precharge, write drv,  |
+               | mux leg, sense half    |
+               +-----------+------------+
+                           | 8 x SO
+                     +-----v------+
+                     | 8 x latch  |--> Q[7:0]
+                     +------------+
+```
+
+RESULTS_TABLE
+
+## Quick start
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the project's
+sign-off command `signoff`, which runs every bench at every corner and judges
+the figures against the specification. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on
+the pending list.
+
+Run the whole-macro write and read pattern at the typical corner:
+
+```
+python3 -m pip install -r requirements.txt && make pattern
+```
+
+Run the project's tests (the deck writer and the noise-margin extractor):
+
+```
+make test
+```
+
+`make sim BENCH=pair_write CORNER=ss_cold` runs any one bench at one corner,
+and `make signoff` runs every check as CI does. CI (`.ci/run`) installs the
+Python packages, runs `make test`, prints `signoff/pending` and runs
+`signoff run` on each configuration in `signoff/`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | Each rising edge with HOLD low starts one access. |
+| A[4:0] | in | Word address. A[4:1] select the row, A[0] the column of each pair. |
+| D[7:0] | in | Write data. |
+| WE | in | High for a write, low for a read. |
+| Q[7:0] | out | Read data, valid before the next rising edge and held until the next read. |
+| HOLD | in | Standby. The clock is gated, the bitlines stay precharged and VDD may go to 0.6 V. |
+| ASSIST[1:0] | in | Write-assist strength, 0 mildest and 3 deepest droop. The default is 1. |
+| TEST | in | Selects the test-side inputs TA, TD and TWE in place of A, D and WE. |
+| TA[4:0], TD[7:0], TWE | in | Test-side inputs, pins until the March C- engine drives them. |
+| VDD, VSS | supply | 0.75 V to 1.32 V for access, 0.6 V in standby. |
+
+A, D, WE and ASSIST are sampled at the rising edge of CLK, and a read sampled at
+edge n has valid Q before edge n+1. HOLD reaches the clock through a latch that
+is transparent while CLK is low. Raise HOLD in the low phase after the last
+access, change VDD or ASSIST only while HOLD is high, and lower HOLD in a low
+phase once VDD has settled. At power-up, hold CLK low and HOLD high.
+
+## Design
+
+DESIGN_TEXT
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: bitcell, slice (with column_rails), row_decoder, pulse_gen, control, latch, and the top level ilistor |
+| benches/ | ngspice decks; the whole-macro and pair decks are written by benches/make_decks.py |
+| scripts/ | the noise-margin extractor run after the SNM decks |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design notes |
+| runs/ | records of the runs behind the figures |
+| tests/ | the project's tests, with their inputs in tests/cases/ |
