@@ -122,6 +122,12 @@ def pair_write():
     for instance, states, comment in PAIR_WRITE_STATES:
         lines += [f"* {comment}"] + cell_ic(instance, states)
 
+    # the same states as guesses for the replica sweep's operating point
+    lines += ["", "* The sweep after the transient solves the whole deck again without its",
+              "* initial conditions, so the cells get the same states as guesses."]
+    for instance, states, _ in PAIR_WRITE_STATES:
+        lines += [line.replace(".ic ", ".nodeset ", 1) for line in cell_ic(instance, states)]
+
     # analysis
     nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xr0.q", "xr0.qb", "xr1.q", "xr1.qb", "rgnd0", "rvdd1"]
     for instance, states, _ in PAIR_WRITE_STATES:
@@ -235,6 +241,7 @@ def pair_write():
         *extreme("q_margin", ["margin_held0", "margin_held1"], False),
         "let neighbour_q_margin_mv = 1000*q_margin",
         "print neighbour_q_margin_mv",
+        "rusage time",
         ".endc",
         ".end",
     ]
@@ -285,11 +292,15 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-# A whole-macro run at reltol 1e-4 costs about 35 s of CPU a clock cycle. At
-# 1e-3 it costs about 18 s, and the pattern's errors and energy agreed within
-# 0.5% on a five-cycle pattern at tt.
-LOOSE = ["* tolerances loosened for the whole macro, which only passes or fails a pattern",
-         ".option reltol=1e-3 vntol=1e-5 abstol=1e-11"]
+# A whole-macro run at reltol 1e-4 with ngspice's default solver costs about
+# 35 s of CPU a clock cycle, and about 25 s at 5e-4 with vntol and abstol eased
+# and the KLU solver. The pattern's errors and energy agreed within 0.5% on a
+# five-cycle pattern at tt. At 1e-3 ngspice stopped on 'timestep too small'.
+# KLU stays out of the mismatch benches, where it failed the operating point
+# with initial conditions at the cold corners.
+LOOSE = ["* tolerances eased and KLU for the whole macro, whose figures are a pass",
+         "* count, an energy and a delay of nanoseconds",
+         ".option reltol=5e-4 vntol=1e-5 abstol=1e-11 klu"]
 
 
 def macro_header(title, supply):
@@ -398,6 +409,7 @@ def macro_pattern(writes=32, holds=3, reads=32):
         f"meas tran charge_read integ vdd#branch from={hold_end:g}n to={edge(total):g}n",
         f"let energy_pj = -vdd[0]*(charge_write + charge_read)/{writes + reads}*1e12",
         "print energy_pj",
+        "rusage time",
         ".endc",
         ".end",
     ]
@@ -442,7 +454,7 @@ def read_access():
         lines += extreme("t_last", times[(index - 1) * 8:index * 8], True)
         lines.append(f"let access{index}_ns = t_last*1e9 - {edge(index):g}")
     lines += extreme("access_ns", [f"access{index}_ns" for index in range(1, reads)], True)
-    lines += ["print access_ns", ".endc", ".end"]
+    lines += ["print access_ns", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -497,7 +509,7 @@ def standby():
         for column in range(16):
             for row in ROWS:
                 lines.append(f"let changed = changed + (v(xm{index}.xcol{column}.xc{row}.q)[last] {test} half)")
-    lines += ["print current0 current1 istandby_ua changed", ".endc", ".end"]
+    lines += ["print current0 current1 istandby_ua changed", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

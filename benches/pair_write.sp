@@ -171,6 +171,105 @@ brvdd1 rvdd1 0 v = min(vdd, vdd + 0.2 - v(sweep))
 .ic v(xd.xc14.q)=0 v(xd.xc14.qb)={vdd}
 .ic v(xd.xc15.q)=0 v(xd.xc15.qb)={vdd}
 
+* The sweep after the transient solves the whole deck again without its
+* initial conditions, so the cells get the same states as guesses.
+.nodeset v(xa.xc0.q)=0 v(xa.xc0.qb)={vdd}
+.nodeset v(xa.xc1.q)=0 v(xa.xc1.qb)={vdd}
+.nodeset v(xa.xc2.q)=0 v(xa.xc2.qb)={vdd}
+.nodeset v(xa.xc3.q)=0 v(xa.xc3.qb)={vdd}
+.nodeset v(xa.xc4.q)=0 v(xa.xc4.qb)={vdd}
+.nodeset v(xa.xc5.q)=0 v(xa.xc5.qb)={vdd}
+.nodeset v(xa.xc6.q)=0 v(xa.xc6.qb)={vdd}
+.nodeset v(xa.xc7.q)=0 v(xa.xc7.qb)={vdd}
+.nodeset v(xa.xc8.q)=0 v(xa.xc8.qb)={vdd}
+.nodeset v(xa.xc9.q)=0 v(xa.xc9.qb)={vdd}
+.nodeset v(xa.xc10.q)=0 v(xa.xc10.qb)={vdd}
+.nodeset v(xa.xc11.q)=0 v(xa.xc11.qb)={vdd}
+.nodeset v(xa.xc12.q)=0 v(xa.xc12.qb)={vdd}
+.nodeset v(xa.xc13.q)=0 v(xa.xc13.qb)={vdd}
+.nodeset v(xa.xc14.q)=0 v(xa.xc14.qb)={vdd}
+.nodeset v(xa.xc15.q)=0 v(xa.xc15.qb)={vdd}
+.nodeset v(xah.xc0.q)=0 v(xah.xc0.qb)={vdd}
+.nodeset v(xah.xc1.q)={vdd} v(xah.xc1.qb)=0
+.nodeset v(xah.xc2.q)=0 v(xah.xc2.qb)={vdd}
+.nodeset v(xah.xc3.q)={vdd} v(xah.xc3.qb)=0
+.nodeset v(xah.xc4.q)=0 v(xah.xc4.qb)={vdd}
+.nodeset v(xah.xc5.q)={vdd} v(xah.xc5.qb)=0
+.nodeset v(xah.xc6.q)=0 v(xah.xc6.qb)={vdd}
+.nodeset v(xah.xc7.q)={vdd} v(xah.xc7.qb)=0
+.nodeset v(xah.xc8.q)=0 v(xah.xc8.qb)={vdd}
+.nodeset v(xah.xc9.q)={vdd} v(xah.xc9.qb)=0
+.nodeset v(xah.xc10.q)=0 v(xah.xc10.qb)={vdd}
+.nodeset v(xah.xc11.q)={vdd} v(xah.xc11.qb)=0
+.nodeset v(xah.xc12.q)=0 v(xah.xc12.qb)={vdd}
+.nodeset v(xah.xc13.q)={vdd} v(xah.xc13.qb)=0
+.nodeset v(xah.xc14.q)=0 v(xah.xc14.qb)={vdd}
+.nodeset v(xah.xc15.q)={vdd} v(xah.xc15.qb)=0
+.nodeset v(xb.xc0.q)={vdd} v(xb.xc0.qb)=0
+.nodeset v(xb.xc1.q)={vdd} v(xb.xc1.qb)=0
+.nodeset v(xb.xc2.q)={vdd} v(xb.xc2.qb)=0
+.nodeset v(xb.xc3.q)={vdd} v(xb.xc3.qb)=0
+.nodeset v(xb.xc4.q)={vdd} v(xb.xc4.qb)=0
+.nodeset v(xb.xc5.q)={vdd} v(xb.xc5.qb)=0
+.nodeset v(xb.xc6.q)={vdd} v(xb.xc6.qb)=0
+.nodeset v(xb.xc7.q)={vdd} v(xb.xc7.qb)=0
+.nodeset v(xb.xc8.q)={vdd} v(xb.xc8.qb)=0
+.nodeset v(xb.xc9.q)={vdd} v(xb.xc9.qb)=0
+.nodeset v(xb.xc10.q)={vdd} v(xb.xc10.qb)=0
+.nodeset v(xb.xc11.q)={vdd} v(xb.xc11.qb)=0
+.nodeset v(xb.xc12.q)={vdd} v(xb.xc12.qb)=0
+.nodeset v(xb.xc13.q)={vdd} v(xb.xc13.qb)=0
+.nodeset v(xb.xc14.q)={vdd} v(xb.xc14.qb)=0
+.nodeset v(xb.xc15.q)={vdd} v(xb.xc15.qb)=0
+.nodeset v(xbh.xc0.q)={vdd} v(xbh.xc0.qb)=0
+.nodeset v(xbh.xc1.q)=0 v(xbh.xc1.qb)={vdd}
+.nodeset v(xbh.xc2.q)={vdd} v(xbh.xc2.qb)=0
+.nodeset v(xbh.xc3.q)=0 v(xbh.xc3.qb)={vdd}
+.nodeset v(xbh.xc4.q)={vdd} v(xbh.xc4.qb)=0
+.nodeset v(xbh.xc5.q)=0 v(xbh.xc5.qb)={vdd}
+.nodeset v(xbh.xc6.q)={vdd} v(xbh.xc6.qb)=0
+.nodeset v(xbh.xc7.q)=0 v(xbh.xc7.qb)={vdd}
+.nodeset v(xbh.xc8.q)={vdd} v(xbh.xc8.qb)=0
+.nodeset v(xbh.xc9.q)=0 v(xbh.xc9.qb)={vdd}
+.nodeset v(xbh.xc10.q)={vdd} v(xbh.xc10.qb)=0
+.nodeset v(xbh.xc11.q)=0 v(xbh.xc11.qb)={vdd}
+.nodeset v(xbh.xc12.q)={vdd} v(xbh.xc12.qb)=0
+.nodeset v(xbh.xc13.q)=0 v(xbh.xc13.qb)={vdd}
+.nodeset v(xbh.xc14.q)={vdd} v(xbh.xc14.qb)=0
+.nodeset v(xbh.xc15.q)=0 v(xbh.xc15.qb)={vdd}
+.nodeset v(xc.xc0.q)=0 v(xc.xc0.qb)={vdd}
+.nodeset v(xc.xc1.q)=0 v(xc.xc1.qb)={vdd}
+.nodeset v(xc.xc2.q)={vdd} v(xc.xc2.qb)=0
+.nodeset v(xc.xc3.q)={vdd} v(xc.xc3.qb)=0
+.nodeset v(xc.xc4.q)={vdd} v(xc.xc4.qb)=0
+.nodeset v(xc.xc5.q)={vdd} v(xc.xc5.qb)=0
+.nodeset v(xc.xc6.q)={vdd} v(xc.xc6.qb)=0
+.nodeset v(xc.xc7.q)={vdd} v(xc.xc7.qb)=0
+.nodeset v(xc.xc8.q)={vdd} v(xc.xc8.qb)=0
+.nodeset v(xc.xc9.q)={vdd} v(xc.xc9.qb)=0
+.nodeset v(xc.xc10.q)={vdd} v(xc.xc10.qb)=0
+.nodeset v(xc.xc11.q)={vdd} v(xc.xc11.qb)=0
+.nodeset v(xc.xc12.q)={vdd} v(xc.xc12.qb)=0
+.nodeset v(xc.xc13.q)={vdd} v(xc.xc13.qb)=0
+.nodeset v(xc.xc14.q)={vdd} v(xc.xc14.qb)=0
+.nodeset v(xc.xc15.q)={vdd} v(xc.xc15.qb)=0
+.nodeset v(xd.xc0.q)={vdd} v(xd.xc0.qb)=0
+.nodeset v(xd.xc1.q)={vdd} v(xd.xc1.qb)=0
+.nodeset v(xd.xc2.q)=0 v(xd.xc2.qb)={vdd}
+.nodeset v(xd.xc3.q)=0 v(xd.xc3.qb)={vdd}
+.nodeset v(xd.xc4.q)=0 v(xd.xc4.qb)={vdd}
+.nodeset v(xd.xc5.q)=0 v(xd.xc5.qb)={vdd}
+.nodeset v(xd.xc6.q)=0 v(xd.xc6.qb)={vdd}
+.nodeset v(xd.xc7.q)=0 v(xd.xc7.qb)={vdd}
+.nodeset v(xd.xc8.q)=0 v(xd.xc8.qb)={vdd}
+.nodeset v(xd.xc9.q)=0 v(xd.xc9.qb)={vdd}
+.nodeset v(xd.xc10.q)=0 v(xd.xc10.qb)={vdd}
+.nodeset v(xd.xc11.q)=0 v(xd.xc11.qb)={vdd}
+.nodeset v(xd.xc12.q)=0 v(xd.xc12.qb)={vdd}
+.nodeset v(xd.xc13.q)=0 v(xd.xc13.qb)={vdd}
+.nodeset v(xd.xc14.q)=0 v(xd.xc14.qb)={vdd}
+.nodeset v(xd.xc15.q)=0 v(xd.xc15.qb)={vdd}
+
 * analysis
 .control
 save vdd wl0 lat soa sob xa.vgnd xb.vvdd xr0.q
@@ -520,5 +619,6 @@ let q_margin = margin_held0
 let q_margin = (q_margin + margin_held1 - abs(q_margin - margin_held1))/2
 let neighbour_q_margin_mv = 1000*q_margin
 print neighbour_q_margin_mv
+rusage time
 .endc
 .end

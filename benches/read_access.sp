@@ -3,8 +3,9 @@
 
 .include ../spice/ilistor.sp
 
-* tolerances loosened for the whole macro, which only passes or fails a pattern
-.option reltol=1e-3 vntol=1e-5 abstol=1e-11
+* tolerances eased and KLU for the whole macro, whose figures are a pass
+* count, an energy and a delay of nanoseconds
+.option reltol=5e-4 vntol=1e-5 abstol=1e-11 klu
 
 * supplies
 * The drivers have their own supply, so the macro's energy is taken alone.
@@ -434,5 +435,6 @@ let access_ns = (access_ns + access3_ns + abs(access_ns - access3_ns))/2
 let access_ns = (access_ns + access4_ns + abs(access_ns - access4_ns))/2
 let access_ns = (access_ns + access5_ns + abs(access_ns - access5_ns))/2
 print access_ns
+rusage time
 .endc
 .end

@@ -27,3 +27,40 @@ the gate's current charges VGND, which carries the 15 neighbours' Q nodes
 together keeps the read ratio and raises the write current, which brought the
 flip to 5.1 ns. The remaining shortfall is taken by the write window: the word
 line stays open longer on a write than on a read.
+
+Latch pulse a runt at sf_cold
+-----------------------------
+
+With the latch window taken from chain tap D6 to D9, LAT reached only 0.37 V
+at sf_cold in the whole macro, where it drives the 8 read latches and the
+line's wire. The latches stayed closed, and read_access saw Q keep its
+power-up value. The window now ends at D11, the tap that closes WLEN. The
+latches still close before PREB falls, so SO is valid when they do.
+
+Whole-macro operating point
+---------------------------
+
+The pulse generator's run latch, cleared from the end of its own chain, has a
+metastable operating point, and the whole macro's DC solution did not
+converge (gmin and source stepping both failed, and ngspice fell back to a
+transient operating point). A `.nodeset` on the run latch's idle state in
+every whole-macro deck lets dynamic gmin stepping converge.
+
+Time step of the whole-macro decks
+----------------------------------
+
+To cut the CPU time of a clock cycle, the whole-macro decks ease reltol and
+use KLU. With a maximum step of 1 ns or more, read_access at sf_cold lost the
+read data, and at reltol 1e-3 ngspice stopped on 'timestep too small'. The
+decks keep a 0.5 ns maximum step and reltol 5e-4.
+
+Operating point with KLU under mismatch
+---------------------------------------
+
+With the KLU solver, the operating point of pair_write failed in 6 of 60
+mismatch samples at ss_cold and sf_cold, and ngspice fell back to a
+transient operating point that ignored the cells' initial conditions. In one
+sample a whole column started at the wrong value, which the bench counted as
+43 flipped cells. Without KLU the same sample converged by gmin stepping with
+every cell in its set state. KLU is now used only in the whole-macro decks,
+which run without mismatch.

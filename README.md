@@ -82,7 +82,53 @@ phase once VDD has settled. At power-up, hold CLK low and HOLD high.
 
 ## Design
 
-DESIGN_TEXT
+The array has 16 rows and 16 columns, and a 2:1 column mux gives 32 words of
+8 bits. Each column is one slice, which holds its 16 cells, the header and
+footer of its cell rails, the bitline precharge, a two-transistor write driver,
+one leg of the column mux and one half of the pair's sensing inverter. Two
+abutted slices join at SN and SO, so every slice is identical.
+
+### Cell
+
+The cell (spice/bitcell.sp) is two cross-coupled inverters and a transmission
+gate between the bitline and Q. The storage inverter I1 drives Q from QB and
+sits on the column rails VVDD and VGND. The forward inverter I2 drives QB from
+Q on the true rails. A read of 0 discharges the precharged bitline through the
+gate and I1's pull-down, so the gate is kept at about 0.3 of that pull-down's
+width for the read SNM.
+
+| Device | Role | W/L (um) |
+|---|---|---|
+| MTN, MTP | transmission gate (WL, WLB) | 0.40/0.13 each |
+| MN1, MP1 | I1, on VGND and VVDD | 1.35/0.13, 0.40/0.13 |
+| MN2, MP2 | I2, on VSS and VDD | 0.40/0.30, 0.80/0.20 |
+
+### Write assist
+
+A column writing 1 opens its footer and leaves VGND on a weak PMOS and the
+enabled assist legs, and a column writing 0 opens its header in the same way.
+The gate's current then lifts the drooping rail, I1 weakens, and Q reaches
+I2's trip point. The two signals that open the footer and header also drive
+the write driver, so the driver needs no gates of its own. Only the 8 written
+columns droop, so the half-selected cells on the active row keep full-strength
+cells. The assist legs are long devices of the strong device's type, weighted
+2:1 and enabled by a 0 on ASSIST[1] and ASSIST[0], so code 0 gives the mildest
+droop and code 3 the deepest.
+
+The 15 other cells of a written column are the design's limit. A neighbour
+holding the old value has its Q on the drooping rail, so the rail must stop
+below the level at which a neighbour flips. The bench pair_write measures that
+margin in two ways, and covers a column with one neighbour at the old value
+and 14 at the new one, whose rail rises faster.
+
+### Timing
+
+The pulse generator turns each rising edge of the gated clock into PREB, WLEN,
+WCOL and LAT from one delay chain that clears its own run latch, so the
+windows do not depend on the clock's high time. The row decoder predecodes
+A[2:1] and A[4:3] and gates each row's NAND3 with WLEN. The control block holds
+the input flops, the test-side input mux and the HOLD clock gate. The read
+latches are transparent while LAT is high.
 
 ## Files
 
