@@ -292,15 +292,12 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-# A whole-macro run at reltol 1e-4 with ngspice's default solver costs about
-# 35 s of CPU a clock cycle, and about 25 s at 5e-4 with vntol and abstol eased
-# and the KLU solver. The pattern's errors and energy agreed within 0.5% on a
-# five-cycle pattern at tt. At 1e-3 ngspice stopped on 'timestep too small'.
-# KLU stays out of the mismatch benches, where it failed the operating point
-# with initial conditions at the cold corners.
-LOOSE = ["* tolerances eased and KLU for the whole macro, whose figures are a pass",
-         "* count, an energy and a delay of nanoseconds",
-         ".option reltol=5e-4 vntol=1e-5 abstol=1e-11 klu"]
+# KLU takes a whole-macro clock cycle from about 45 s to about 30 s of CPU at
+# reltol 1e-4. Eased tolerances (reltol 1e-3 or 5e-4 with vntol 1e-5 and
+# abstol 1e-11) were faster still, but each stopped a pattern on 'timestep too
+# small'. KLU stays out of the mismatch benches, where it failed the operating
+# point with initial conditions at the cold corners.
+LOOSE = ["* KLU solver for the whole macro", ".option klu"]
 
 
 def macro_header(title, supply):

@@ -3,9 +3,8 @@
 
 .include ../spice/ilistor.sp
 
-* tolerances eased and KLU for the whole macro, whose figures are a pass
-* count, an energy and a delay of nanoseconds
-.option reltol=5e-4 vntol=1e-5 abstol=1e-11 klu
+* KLU solver for the whole macro
+.option klu
 
 * supplies
 * The drivers have their own supply, so the macro's energy is taken alone.
