@@ -35,6 +35,10 @@ WORD_LINES = "wl0 " + " ".join(["lo"] * 15) + " wlb0 " + " ".join(["hi"] * 15)
 PAIR_WRITE_CIRCUIT = f"""\
 .param assist=1
 
+* A shunt of 1 TOhm on every node lets the operating point converge in every
+* mismatch sample at the cold corners, where it failed in about 1 in 30.
+.option rshunt=1e12
+
 * supply
 vdd vdd 0 {{vdd}}
 
@@ -90,13 +94,16 @@ xd  {WORD_LINES} preb ws wsb lo hi lo as0 as1 asb0 asb1 snd sod vdd 0 slice
 * loses it. The sweep starts where only the held state is stable (xr0 with
 * VVDD at 0.25 V, xr1 with VGND at 0.5 V), so no guess can start it in the
 * other state.
-xr0 vdd 0 vdd rvdd0 rgnd0 vdd 0 bitcell
-xr1 vdd 0 vdd rvdd1 rgnd1 vdd 0 bitcell
+* The replicas have a supply of their own, so that the rest of the deck can be
+* switched off for the sweep and its operating point is trivial.
+vddr vddr 0 {vdd}
+xr0 vddr 0 vddr rvdd0 rgnd0 vddr 0 bitcell
+xr1 vddr 0 vddr rvdd1 rgnd1 vddr 0 bitcell
 vsweep sweep 0 0
-brvdd0 rvdd0 0 v = min(vdd, 0.25 + 5*v(sweep))
+brvdd0 rvdd0 0 v = min({vdd}, 0.25 + 5*v(sweep))
 brgnd0 rgnd0 0 v = max(0, v(sweep) - 0.2)
 brgnd1 rgnd1 0 v = max(0, 0.5 - 5*v(sweep))
-brvdd1 rvdd1 0 v = min(vdd, vdd + 0.2 - v(sweep))
+brvdd1 rvdd1 0 v = max(0, min({vdd}, {vdd} + 0.2 - v(sweep)))
 .nodeset v(xpulse.run)=0
 """
 
@@ -122,14 +129,9 @@ def pair_write():
     for instance, states, comment in PAIR_WRITE_STATES:
         lines += [f"* {comment}"] + cell_ic(instance, states)
 
-    # the same states as guesses for the replica sweep's operating point
-    lines += ["", "* The sweep after the transient solves the whole deck again without its",
-              "* initial conditions, so the cells get the same states as guesses."]
-    for instance, states, _ in PAIR_WRITE_STATES:
-        lines += [line.replace(".ic ", ".nodeset ", 1) for line in cell_ic(instance, states)]
 
     # analysis
-    nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xr0.q", "xr0.qb", "xr1.q", "xr1.qb", "rgnd0", "rvdd1"]
+    nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xr0.q", "xr0.qb", "xr1.q", "xr1.qb", "rgnd0", "rvdd1", "vddr"]
     for instance, states, _ in PAIR_WRITE_STATES:
         nodes += [f"{instance}.xc{row}.{node}" for row in ROWS for node in ("q", "qb")]
     lines += ["", "* analysis", ".control"]
@@ -225,10 +227,13 @@ def pair_write():
 
     # static flip level of a neighbour against its own drooped rail
     lines += [
-        "* flip level of a replica neighbour, its Q at the last 10 mV step that keeps the state",
-        "dc vsweep 0 0.7 0.01",
-        "meas dc sweep_flip0 when v(xr0.q)=v(xr0.qb) cross=1",
-        "meas dc sweep_flip1 when v(xr1.q)=v(xr1.qb) cross=1",
+        "* flip level of a replica neighbour: its Q at the last 10 mV step before I2 switches,",
+        "* swept until the rail has passed every state, so that the switch is always found",
+        "alter vdd dc=0",
+        "dc vsweep 0 0.95 0.01",
+        "let half_dc = 0.5*v(vddr)",
+        "meas dc sweep_flip0 when v(xr0.qb)=half_dc fall=1",
+        "meas dc sweep_flip1 when v(xr1.qb)=half_dc rise=1",
         "let sweep_kept0 = sweep_flip0 - 0.01",
         "let sweep_kept1 = sweep_flip1 - 0.01",
         "meas dc q_flip0 find v(xr0.q) at=sweep_kept0",

@@ -3,6 +3,10 @@
 
 .param assist=1
 
+* A shunt of 1 TOhm on every node lets the operating point converge in every
+* mismatch sample at the cold corners, where it failed in about 1 in 30.
+.option rshunt=1e12
+
 * supply
 vdd vdd 0 {vdd}
 
@@ -58,13 +62,16 @@ xd  wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi h
 * loses it. The sweep starts where only the held state is stable (xr0 with
 * VVDD at 0.25 V, xr1 with VGND at 0.5 V), so no guess can start it in the
 * other state.
-xr0 vdd 0 vdd rvdd0 rgnd0 vdd 0 bitcell
-xr1 vdd 0 vdd rvdd1 rgnd1 vdd 0 bitcell
+* The replicas have a supply of their own, so that the rest of the deck can be
+* switched off for the sweep and its operating point is trivial.
+vddr vddr 0 {vdd}
+xr0 vddr 0 vddr rvdd0 rgnd0 vddr 0 bitcell
+xr1 vddr 0 vddr rvdd1 rgnd1 vddr 0 bitcell
 vsweep sweep 0 0
-brvdd0 rvdd0 0 v = min(vdd, 0.25 + 5*v(sweep))
+brvdd0 rvdd0 0 v = min({vdd}, 0.25 + 5*v(sweep))
 brgnd0 rgnd0 0 v = max(0, v(sweep) - 0.2)
 brgnd1 rgnd1 0 v = max(0, 0.5 - 5*v(sweep))
-brvdd1 rvdd1 0 v = min(vdd, vdd + 0.2 - v(sweep))
+brvdd1 rvdd1 0 v = max(0, min({vdd}, {vdd} + 0.2 - v(sweep)))
 .nodeset v(xpulse.run)=0
 
 * start states
@@ -171,133 +178,34 @@ brvdd1 rvdd1 0 v = min(vdd, vdd + 0.2 - v(sweep))
 .ic v(xd.xc14.q)=0 v(xd.xc14.qb)={vdd}
 .ic v(xd.xc15.q)=0 v(xd.xc15.qb)={vdd}
 
-* The sweep after the transient solves the whole deck again without its
-* initial conditions, so the cells get the same states as guesses.
-.nodeset v(xa.xc0.q)=0 v(xa.xc0.qb)={vdd}
-.nodeset v(xa.xc1.q)=0 v(xa.xc1.qb)={vdd}
-.nodeset v(xa.xc2.q)=0 v(xa.xc2.qb)={vdd}
-.nodeset v(xa.xc3.q)=0 v(xa.xc3.qb)={vdd}
-.nodeset v(xa.xc4.q)=0 v(xa.xc4.qb)={vdd}
-.nodeset v(xa.xc5.q)=0 v(xa.xc5.qb)={vdd}
-.nodeset v(xa.xc6.q)=0 v(xa.xc6.qb)={vdd}
-.nodeset v(xa.xc7.q)=0 v(xa.xc7.qb)={vdd}
-.nodeset v(xa.xc8.q)=0 v(xa.xc8.qb)={vdd}
-.nodeset v(xa.xc9.q)=0 v(xa.xc9.qb)={vdd}
-.nodeset v(xa.xc10.q)=0 v(xa.xc10.qb)={vdd}
-.nodeset v(xa.xc11.q)=0 v(xa.xc11.qb)={vdd}
-.nodeset v(xa.xc12.q)=0 v(xa.xc12.qb)={vdd}
-.nodeset v(xa.xc13.q)=0 v(xa.xc13.qb)={vdd}
-.nodeset v(xa.xc14.q)=0 v(xa.xc14.qb)={vdd}
-.nodeset v(xa.xc15.q)=0 v(xa.xc15.qb)={vdd}
-.nodeset v(xah.xc0.q)=0 v(xah.xc0.qb)={vdd}
-.nodeset v(xah.xc1.q)={vdd} v(xah.xc1.qb)=0
-.nodeset v(xah.xc2.q)=0 v(xah.xc2.qb)={vdd}
-.nodeset v(xah.xc3.q)={vdd} v(xah.xc3.qb)=0
-.nodeset v(xah.xc4.q)=0 v(xah.xc4.qb)={vdd}
-.nodeset v(xah.xc5.q)={vdd} v(xah.xc5.qb)=0
-.nodeset v(xah.xc6.q)=0 v(xah.xc6.qb)={vdd}
-.nodeset v(xah.xc7.q)={vdd} v(xah.xc7.qb)=0
-.nodeset v(xah.xc8.q)=0 v(xah.xc8.qb)={vdd}
-.nodeset v(xah.xc9.q)={vdd} v(xah.xc9.qb)=0
-.nodeset v(xah.xc10.q)=0 v(xah.xc10.qb)={vdd}
-.nodeset v(xah.xc11.q)={vdd} v(xah.xc11.qb)=0
-.nodeset v(xah.xc12.q)=0 v(xah.xc12.qb)={vdd}
-.nodeset v(xah.xc13.q)={vdd} v(xah.xc13.qb)=0
-.nodeset v(xah.xc14.q)=0 v(xah.xc14.qb)={vdd}
-.nodeset v(xah.xc15.q)={vdd} v(xah.xc15.qb)=0
-.nodeset v(xb.xc0.q)={vdd} v(xb.xc0.qb)=0
-.nodeset v(xb.xc1.q)={vdd} v(xb.xc1.qb)=0
-.nodeset v(xb.xc2.q)={vdd} v(xb.xc2.qb)=0
-.nodeset v(xb.xc3.q)={vdd} v(xb.xc3.qb)=0
-.nodeset v(xb.xc4.q)={vdd} v(xb.xc4.qb)=0
-.nodeset v(xb.xc5.q)={vdd} v(xb.xc5.qb)=0
-.nodeset v(xb.xc6.q)={vdd} v(xb.xc6.qb)=0
-.nodeset v(xb.xc7.q)={vdd} v(xb.xc7.qb)=0
-.nodeset v(xb.xc8.q)={vdd} v(xb.xc8.qb)=0
-.nodeset v(xb.xc9.q)={vdd} v(xb.xc9.qb)=0
-.nodeset v(xb.xc10.q)={vdd} v(xb.xc10.qb)=0
-.nodeset v(xb.xc11.q)={vdd} v(xb.xc11.qb)=0
-.nodeset v(xb.xc12.q)={vdd} v(xb.xc12.qb)=0
-.nodeset v(xb.xc13.q)={vdd} v(xb.xc13.qb)=0
-.nodeset v(xb.xc14.q)={vdd} v(xb.xc14.qb)=0
-.nodeset v(xb.xc15.q)={vdd} v(xb.xc15.qb)=0
-.nodeset v(xbh.xc0.q)={vdd} v(xbh.xc0.qb)=0
-.nodeset v(xbh.xc1.q)=0 v(xbh.xc1.qb)={vdd}
-.nodeset v(xbh.xc2.q)={vdd} v(xbh.xc2.qb)=0
-.nodeset v(xbh.xc3.q)=0 v(xbh.xc3.qb)={vdd}
-.nodeset v(xbh.xc4.q)={vdd} v(xbh.xc4.qb)=0
-.nodeset v(xbh.xc5.q)=0 v(xbh.xc5.qb)={vdd}
-.nodeset v(xbh.xc6.q)={vdd} v(xbh.xc6.qb)=0
-.nodeset v(xbh.xc7.q)=0 v(xbh.xc7.qb)={vdd}
-.nodeset v(xbh.xc8.q)={vdd} v(xbh.xc8.qb)=0
-.nodeset v(xbh.xc9.q)=0 v(xbh.xc9.qb)={vdd}
-.nodeset v(xbh.xc10.q)={vdd} v(xbh.xc10.qb)=0
-.nodeset v(xbh.xc11.q)=0 v(xbh.xc11.qb)={vdd}
-.nodeset v(xbh.xc12.q)={vdd} v(xbh.xc12.qb)=0
-.nodeset v(xbh.xc13.q)=0 v(xbh.xc13.qb)={vdd}
-.nodeset v(xbh.xc14.q)={vdd} v(xbh.xc14.qb)=0
-.nodeset v(xbh.xc15.q)=0 v(xbh.xc15.qb)={vdd}
-.nodeset v(xc.xc0.q)=0 v(xc.xc0.qb)={vdd}
-.nodeset v(xc.xc1.q)=0 v(xc.xc1.qb)={vdd}
-.nodeset v(xc.xc2.q)={vdd} v(xc.xc2.qb)=0
-.nodeset v(xc.xc3.q)={vdd} v(xc.xc3.qb)=0
-.nodeset v(xc.xc4.q)={vdd} v(xc.xc4.qb)=0
-.nodeset v(xc.xc5.q)={vdd} v(xc.xc5.qb)=0
-.nodeset v(xc.xc6.q)={vdd} v(xc.xc6.qb)=0
-.nodeset v(xc.xc7.q)={vdd} v(xc.xc7.qb)=0
-.nodeset v(xc.xc8.q)={vdd} v(xc.xc8.qb)=0
-.nodeset v(xc.xc9.q)={vdd} v(xc.xc9.qb)=0
-.nodeset v(xc.xc10.q)={vdd} v(xc.xc10.qb)=0
-.nodeset v(xc.xc11.q)={vdd} v(xc.xc11.qb)=0
-.nodeset v(xc.xc12.q)={vdd} v(xc.xc12.qb)=0
-.nodeset v(xc.xc13.q)={vdd} v(xc.xc13.qb)=0
-.nodeset v(xc.xc14.q)={vdd} v(xc.xc14.qb)=0
-.nodeset v(xc.xc15.q)={vdd} v(xc.xc15.qb)=0
-.nodeset v(xd.xc0.q)={vdd} v(xd.xc0.qb)=0
-.nodeset v(xd.xc1.q)={vdd} v(xd.xc1.qb)=0
-.nodeset v(xd.xc2.q)=0 v(xd.xc2.qb)={vdd}
-.nodeset v(xd.xc3.q)=0 v(xd.xc3.qb)={vdd}
-.nodeset v(xd.xc4.q)=0 v(xd.xc4.qb)={vdd}
-.nodeset v(xd.xc5.q)=0 v(xd.xc5.qb)={vdd}
-.nodeset v(xd.xc6.q)=0 v(xd.xc6.qb)={vdd}
-.nodeset v(xd.xc7.q)=0 v(xd.xc7.qb)={vdd}
-.nodeset v(xd.xc8.q)=0 v(xd.xc8.qb)={vdd}
-.nodeset v(xd.xc9.q)=0 v(xd.xc9.qb)={vdd}
-.nodeset v(xd.xc10.q)=0 v(xd.xc10.qb)={vdd}
-.nodeset v(xd.xc11.q)=0 v(xd.xc11.qb)={vdd}
-.nodeset v(xd.xc12.q)=0 v(xd.xc12.qb)={vdd}
-.nodeset v(xd.xc13.q)=0 v(xd.xc13.qb)={vdd}
-.nodeset v(xd.xc14.q)=0 v(xd.xc14.qb)={vdd}
-.nodeset v(xd.xc15.q)=0 v(xd.xc15.qb)={vdd}
-
 * analysis
 .control
 save vdd wl0 lat soa sob xa.vgnd xb.vvdd xr0.q
-save xr0.qb xr1.q xr1.qb rgnd0 rvdd1 xa.xc0.q xa.xc0.qb xa.xc1.q
-save xa.xc1.qb xa.xc2.q xa.xc2.qb xa.xc3.q xa.xc3.qb xa.xc4.q xa.xc4.qb xa.xc5.q
-save xa.xc5.qb xa.xc6.q xa.xc6.qb xa.xc7.q xa.xc7.qb xa.xc8.q xa.xc8.qb xa.xc9.q
-save xa.xc9.qb xa.xc10.q xa.xc10.qb xa.xc11.q xa.xc11.qb xa.xc12.q xa.xc12.qb xa.xc13.q
-save xa.xc13.qb xa.xc14.q xa.xc14.qb xa.xc15.q xa.xc15.qb xah.xc0.q xah.xc0.qb xah.xc1.q
-save xah.xc1.qb xah.xc2.q xah.xc2.qb xah.xc3.q xah.xc3.qb xah.xc4.q xah.xc4.qb xah.xc5.q
-save xah.xc5.qb xah.xc6.q xah.xc6.qb xah.xc7.q xah.xc7.qb xah.xc8.q xah.xc8.qb xah.xc9.q
-save xah.xc9.qb xah.xc10.q xah.xc10.qb xah.xc11.q xah.xc11.qb xah.xc12.q xah.xc12.qb xah.xc13.q
-save xah.xc13.qb xah.xc14.q xah.xc14.qb xah.xc15.q xah.xc15.qb xb.xc0.q xb.xc0.qb xb.xc1.q
-save xb.xc1.qb xb.xc2.q xb.xc2.qb xb.xc3.q xb.xc3.qb xb.xc4.q xb.xc4.qb xb.xc5.q
-save xb.xc5.qb xb.xc6.q xb.xc6.qb xb.xc7.q xb.xc7.qb xb.xc8.q xb.xc8.qb xb.xc9.q
-save xb.xc9.qb xb.xc10.q xb.xc10.qb xb.xc11.q xb.xc11.qb xb.xc12.q xb.xc12.qb xb.xc13.q
-save xb.xc13.qb xb.xc14.q xb.xc14.qb xb.xc15.q xb.xc15.qb xbh.xc0.q xbh.xc0.qb xbh.xc1.q
-save xbh.xc1.qb xbh.xc2.q xbh.xc2.qb xbh.xc3.q xbh.xc3.qb xbh.xc4.q xbh.xc4.qb xbh.xc5.q
-save xbh.xc5.qb xbh.xc6.q xbh.xc6.qb xbh.xc7.q xbh.xc7.qb xbh.xc8.q xbh.xc8.qb xbh.xc9.q
-save xbh.xc9.qb xbh.xc10.q xbh.xc10.qb xbh.xc11.q xbh.xc11.qb xbh.xc12.q xbh.xc12.qb xbh.xc13.q
-save xbh.xc13.qb xbh.xc14.q xbh.xc14.qb xbh.xc15.q xbh.xc15.qb xc.xc0.q xc.xc0.qb xc.xc1.q
-save xc.xc1.qb xc.xc2.q xc.xc2.qb xc.xc3.q xc.xc3.qb xc.xc4.q xc.xc4.qb xc.xc5.q
-save xc.xc5.qb xc.xc6.q xc.xc6.qb xc.xc7.q xc.xc7.qb xc.xc8.q xc.xc8.qb xc.xc9.q
-save xc.xc9.qb xc.xc10.q xc.xc10.qb xc.xc11.q xc.xc11.qb xc.xc12.q xc.xc12.qb xc.xc13.q
-save xc.xc13.qb xc.xc14.q xc.xc14.qb xc.xc15.q xc.xc15.qb xd.xc0.q xd.xc0.qb xd.xc1.q
-save xd.xc1.qb xd.xc2.q xd.xc2.qb xd.xc3.q xd.xc3.qb xd.xc4.q xd.xc4.qb xd.xc5.q
-save xd.xc5.qb xd.xc6.q xd.xc6.qb xd.xc7.q xd.xc7.qb xd.xc8.q xd.xc8.qb xd.xc9.q
-save xd.xc9.qb xd.xc10.q xd.xc10.qb xd.xc11.q xd.xc11.qb xd.xc12.q xd.xc12.qb xd.xc13.q
-save xd.xc13.qb xd.xc14.q xd.xc14.qb xd.xc15.q xd.xc15.qb
+save xr0.qb xr1.q xr1.qb rgnd0 rvdd1 vddr xa.xc0.q xa.xc0.qb
+save xa.xc1.q xa.xc1.qb xa.xc2.q xa.xc2.qb xa.xc3.q xa.xc3.qb xa.xc4.q xa.xc4.qb
+save xa.xc5.q xa.xc5.qb xa.xc6.q xa.xc6.qb xa.xc7.q xa.xc7.qb xa.xc8.q xa.xc8.qb
+save xa.xc9.q xa.xc9.qb xa.xc10.q xa.xc10.qb xa.xc11.q xa.xc11.qb xa.xc12.q xa.xc12.qb
+save xa.xc13.q xa.xc13.qb xa.xc14.q xa.xc14.qb xa.xc15.q xa.xc15.qb xah.xc0.q xah.xc0.qb
+save xah.xc1.q xah.xc1.qb xah.xc2.q xah.xc2.qb xah.xc3.q xah.xc3.qb xah.xc4.q xah.xc4.qb
+save xah.xc5.q xah.xc5.qb xah.xc6.q xah.xc6.qb xah.xc7.q xah.xc7.qb xah.xc8.q xah.xc8.qb
+save xah.xc9.q xah.xc9.qb xah.xc10.q xah.xc10.qb xah.xc11.q xah.xc11.qb xah.xc12.q xah.xc12.qb
+save xah.xc13.q xah.xc13.qb xah.xc14.q xah.xc14.qb xah.xc15.q xah.xc15.qb xb.xc0.q xb.xc0.qb
+save xb.xc1.q xb.xc1.qb xb.xc2.q xb.xc2.qb xb.xc3.q xb.xc3.qb xb.xc4.q xb.xc4.qb
+save xb.xc5.q xb.xc5.qb xb.xc6.q xb.xc6.qb xb.xc7.q xb.xc7.qb xb.xc8.q xb.xc8.qb
+save xb.xc9.q xb.xc9.qb xb.xc10.q xb.xc10.qb xb.xc11.q xb.xc11.qb xb.xc12.q xb.xc12.qb
+save xb.xc13.q xb.xc13.qb xb.xc14.q xb.xc14.qb xb.xc15.q xb.xc15.qb xbh.xc0.q xbh.xc0.qb
+save xbh.xc1.q xbh.xc1.qb xbh.xc2.q xbh.xc2.qb xbh.xc3.q xbh.xc3.qb xbh.xc4.q xbh.xc4.qb
+save xbh.xc5.q xbh.xc5.qb xbh.xc6.q xbh.xc6.qb xbh.xc7.q xbh.xc7.qb xbh.xc8.q xbh.xc8.qb
+save xbh.xc9.q xbh.xc9.qb xbh.xc10.q xbh.xc10.qb xbh.xc11.q xbh.xc11.qb xbh.xc12.q xbh.xc12.qb
+save xbh.xc13.q xbh.xc13.qb xbh.xc14.q xbh.xc14.qb xbh.xc15.q xbh.xc15.qb xc.xc0.q xc.xc0.qb
+save xc.xc1.q xc.xc1.qb xc.xc2.q xc.xc2.qb xc.xc3.q xc.xc3.qb xc.xc4.q xc.xc4.qb
+save xc.xc5.q xc.xc5.qb xc.xc6.q xc.xc6.qb xc.xc7.q xc.xc7.qb xc.xc8.q xc.xc8.qb
+save xc.xc9.q xc.xc9.qb xc.xc10.q xc.xc10.qb xc.xc11.q xc.xc11.qb xc.xc12.q xc.xc12.qb
+save xc.xc13.q xc.xc13.qb xc.xc14.q xc.xc14.qb xc.xc15.q xc.xc15.qb xd.xc0.q xd.xc0.qb
+save xd.xc1.q xd.xc1.qb xd.xc2.q xd.xc2.qb xd.xc3.q xd.xc3.qb xd.xc4.q xd.xc4.qb
+save xd.xc5.q xd.xc5.qb xd.xc6.q xd.xc6.qb xd.xc7.q xd.xc7.qb xd.xc8.q xd.xc8.qb
+save xd.xc9.q xd.xc9.qb xd.xc10.q xd.xc10.qb xd.xc11.q xd.xc11.qb xd.xc12.q xd.xc12.qb
+save xd.xc13.q xd.xc13.qb xd.xc14.q xd.xc14.qb xd.xc15.q xd.xc15.qb
 tran 200p 40n
 let half = v(vdd)[0]/2
 let last = length(time) - 1
@@ -602,10 +510,13 @@ let write_errors = write_errors + (v(xc.xc0.q)[last] lt half)
 let write_errors = write_errors + (v(xd.xc0.q)[last] gt half)
 print flips write_errors
 
-* flip level of a replica neighbour, its Q at the last 10 mV step that keeps the state
-dc vsweep 0 0.7 0.01
-meas dc sweep_flip0 when v(xr0.q)=v(xr0.qb) cross=1
-meas dc sweep_flip1 when v(xr1.q)=v(xr1.qb) cross=1
+* flip level of a replica neighbour: its Q at the last 10 mV step before I2 switches,
+* swept until the rail has passed every state, so that the switch is always found
+alter vdd dc=0
+dc vsweep 0 0.95 0.01
+let half_dc = 0.5*v(vddr)
+meas dc sweep_flip0 when v(xr0.qb)=half_dc fall=1
+meas dc sweep_flip1 when v(xr1.qb)=half_dc rise=1
 let sweep_kept0 = sweep_flip0 - 0.01
 let sweep_kept1 = sweep_flip1 - 0.01
 meas dc q_flip0 find v(xr0.q) at=sweep_kept0

@@ -49,10 +49,12 @@ every whole-macro deck lets dynamic gmin stepping converge.
 Time step of the whole-macro decks
 ----------------------------------
 
-To cut the CPU time of a clock cycle, the whole-macro decks ease reltol and
-use KLU. With a maximum step of 1 ns or more, read_access at sf_cold lost the
-read data, and at reltol 1e-3 ngspice stopped on 'timestep too small'. The
-decks keep a 0.5 ns maximum step and reltol 5e-4.
+To cut the CPU time of a clock cycle, the whole-macro decks were tried with
+eased tolerances. With a maximum step of 1 ns or more, read_access at sf_cold
+lost the read data. At reltol 1e-3, and again at 5e-4 with vntol 1e-5 and
+abstol 1e-11, ngspice stopped the pattern on 'timestep too small' (at tt,
+after 1.0 us of the 2.7 us pattern at 5e-4). The decks now keep reltol 1e-4
+and a 0.5 ns maximum step, and take their speed from the KLU solver.
 
 Operating point with KLU under mismatch
 ---------------------------------------

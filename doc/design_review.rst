@@ -31,7 +31,8 @@ one was made.
      - serious
      - CI would pass its run and total time.
      - The hold and read-back sit inside the 64-access pattern. The CPU time
-       of each bench is recorded under runs/.
+       of each bench is in runs/2026-12-22-ci/README.md. CI is still over
+       its 200 core-minute aim, which signoff/pending lists as ci_budget.
    * - R4
      - moderate
      - HOLD sampled at clock edges admits one stale access.
@@ -43,7 +44,8 @@ one was made.
      - The weak opposite-type rail devices give the assist code no effect at
        0.75 V.
      - Binary-weighted long-channel legs of the strong devices' type are
-       enabled by the code. The run at codes 0 and 3 is recorded under runs/.
+       enabled by the code. The nominal runs at codes 0, 1 and 3 are in
+       runs/2026-12-22-assist-code.md.
    * - R6
      - moderate
      - The standby figure would rest on an arbitrary array state.

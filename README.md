@@ -32,7 +32,38 @@ by letting one of its rails droop. Every circuit is SPICE on sg13_lv devices.
                      +------------+
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic, since no block is drawn yet, and
+names the run that made it. The runs are recorded under runs/. "CI" is the
+clean-clone run of runs/2026-12-22-ci, whose table.md is signoff's own table.
+Mismatch rows use 30 fixed-seed samples at each corner, at 0 and 85 C where
+the row asks for both. Open rows and unbuilt parts are listed in
+signoff/pending.
+
+| Row | Limit | Figure (worst corner) | Status | Run |
+|---|---|---|---|---|
+| Whole-macro pattern, tt (function_typical) | 0 errors | 0 | met | CI |
+| Whole-macro pattern, every corner | 0 errors | 0 at tt, ss_cold, ff_hot, sf_cold and fs_hot | met | CI |
+| Read access, clock to latched data, 0.75 V | at most 20 ns | 11.29 ns (ss_cold) | met on the schematic; the extracted slice is pending | CI |
+| Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 6.3 ns (ss_cold: 4.81 ns mean, 0.36 ns sigma) | not signed off: one sf_cold sample in 30 loses its operating point and voids the row | runs/2026-12-22-pair-write-fix.md |
+| Unaccessed cells flipped by a write | 0 | 0 in every sample that kept its start state | not signed off: one sf_cold sample in 30 loses its operating point and voids the row | runs/2026-12-22-pair-write-fix.md |
+| Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 647.7 mean (ff_hot, 85 C), 0.105 spread (fs_hot, 0 C), so 375 | met | CI |
+| Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 102.7 mV mean, 0.108 spread (sf_cold, 0 C), so 58.3 mV | met | CI |
+| Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 212.8 mV mean (fs_hot, 85 C), 0.027 spread, so 189.5 mV | met | CI |
+| Standby current, 0.6 V, ff_hot, HOLD | at most 2 uA | 1.85 uA (array all 0), without the March C- engine | met; the engine's gates are pending | CI |
+| Energy per access, 64 accesses, tt | at most 1 pJ | 0.593 pJ | met | CI |
+| Pattern at 0.65 V (stretch) | 0 errors | no figure: the run stopped on 'timestep too small' | not measured | CI |
+| Model agreement, 2 kb yield (stretch), March C- rows | | the model and the engine are not built | pending | |
+
+The project's own rows on pair_write hold mean minus 4 sigma above zero at
+every corner for the neighbour margin, the neighbour flip margin, the read
+slack and the write slack. Leaving out the voided samples, the thinnest is the
+neighbour flip margin at fs_hot, 49.3 mV mean and 11.0 mV sigma (5.2 mV at
+4 sigma, from the five-corner run of the earlier deck described in
+runs/2026-12-22-pair-write-fix.md). These rows stand in signoff/pending until
+the bench keeps its operating point in every sample.
+
 
 ## Quick start
 
