@@ -66,3 +66,17 @@ sample a whole column started at the wrong value, which the bench counted as
 43 flipped cells. Without KLU the same sample converged by gmin stepping with
 every cell in its set state. KLU is now used only in the whole-macro decks,
 which run without mismatch.
+
+Operating point of pair_write at sf_cold
+----------------------------------------
+
+Even without KLU, about 1 mismatch sample in 30 at sf_cold failed the
+operating point with initial conditions, and ngspice's transient fallback
+started whole columns at the wrong value. The CI run of runs/2026-12-22-ci
+lost sample 18 this way. Guesses (.nodeset) on every cell made it worse. A
+1 TOhm shunt on every node fixed sample 18, and the replica sweep now runs
+on a supply of its own with the rest of the deck switched off, so its
+operating point is trivial. Sample 22 at sf_cold still fails, so the
+pair_write rows stay in signoff/pending. A 1 GOhm shunt was tried first and
+rejected: it pulled a half-switched replica cell to mid-rail, where it no
+longer switched.
