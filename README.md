@@ -58,11 +58,11 @@ signoff/pending.
 
 The project's own rows on pair_write hold mean minus 4 sigma above zero at
 every corner for the neighbour margin, the neighbour flip margin, the read
-slack and the write slack. Leaving out the voided samples, the thinnest is the
-neighbour flip margin at fs_hot, 49.3 mV mean and 11.0 mV sigma (5.2 mV at
-4 sigma, from the five-corner run of the earlier deck described in
-runs/2026-12-22-pair-write-fix.md). These rows stand in signoff/pending until
-the bench keeps its operating point in every sample.
+slack and the write slack. With the final deck they were met at tt, ff_hot
+and fs_hot, and at ss_cold and sf_cold in every sample that kept its
+operating point (runs/2026-12-22-pair-write-fix.md). The thinnest is the
+neighbour flip margin at fs_hot, 50.3 mV mean with a spread of 0.220, or
+6.1 mV at 4 sigma. These rows stand in signoff/pending until the bench keeps its operating point in every sample.
 
 
 ## Quick start

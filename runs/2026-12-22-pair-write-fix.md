@@ -25,3 +25,21 @@ and the new flip criterion, six samples with a fallback left out). Its worst
 neighbour flip margin was at fs_hot, 49.3 mV mean and 11.0 mV sigma, so
 mean minus 4 sigma was 5.2 mV; tt gave 94.3 and 11.9 mV, ff_hot 70.0 and
 10.7 mV. Write time mean plus 4 sigma was worst at ss_cold, 6.3 ns.
+
+## tt, ff_hot and fs_hot with the same deck
+
+`signoff sim signoff/ilistor.toml pair_write --corner tt,ff_hot,fs_hot`, 30
+samples a corner, schematic. No sample lost its operating point, and every
+pair_write row was met at these three corners (signoff's own verdict for the
+three corners together, not a sign-off).
+
+| Row | Worst figure | Where |
+|---|---|---|
+| write_time_mean | 2.41 ns | tt |
+| write_time_sigma | 0.146 ns | tt |
+| write_disturb | 0 in all 90 samples | |
+| neighbour_margin_mean, spread | 505.5 mV, 0.0155 | fs_hot |
+| neighbour_flip_margin_mean, spread | 50.3 mV, 0.220 (6.1 mV at 4 sigma) | fs_hot |
+| read_slack_mean, spread | 3.00 ns, 0.057 | tt |
+| write_slack_mean, spread | 3.35 ns, 0.060 | tt |
+| pair_write_errors, pair_read_errors | 0 in all 90 samples | |
