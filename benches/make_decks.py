@@ -129,7 +129,6 @@ def pair_write():
     for instance, states, comment in PAIR_WRITE_STATES:
         lines += [f"* {comment}"] + cell_ic(instance, states)
 
-
     # analysis
     nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xr0.q", "xr0.qb", "xr1.q", "xr1.qb", "rgnd0", "rvdd1", "vddr"]
     for instance, states, _ in PAIR_WRITE_STATES:
@@ -154,9 +153,8 @@ def pair_write():
         "let done_lo = 0.2*half",
     ]
     for instance, value in WRITTEN.items():
-        name = instance
         level, edge = ("done_hi", "rise") if value else ("done_lo", "fall")
-        lines.append(f"meas tran t_done_{name} when v({instance}.xc0.q)={level} {edge}=1")
+        lines.append(f"meas tran t_done_{instance} when v({instance}.xc0.q)={level} {edge}=1")
     lines += extreme("t_done", [f"t_done_{instance}" for instance in WRITTEN], True)
     lines += [
         "let write_slack_ns = (t_wl_end - t_done)*1e9",
@@ -171,12 +169,11 @@ def pair_write():
         if instance not in WRITTEN:
             continue
         old = 1 - WRITTEN[instance]
-        name = instance
         for row in ROWS[1:]:
             if states[row] != old:
                 continue
             cell = f"{instance}.xc{row}"
-            label = f"{name}{row}"
+            label = f"{instance}{row}"
             if old == 0:
                 lines.append(f"let diff = v({cell}.qb) - v({cell}.q)")
                 lines.append(f"meas tran peak_{label} max v({cell}.q) from=0 to=20n")
