@@ -13,6 +13,7 @@ test:
 # bench decks from their writer
 decks:
 	python3 benches/make_decks.py
+	python3 benches/make_pair.py
 
 # whole-macro write/read pattern at one corner
 pattern: decks

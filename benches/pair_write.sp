@@ -1,5 +1,5 @@
 * pair_write: column writes with neighbours at the old value, then a read
-* Written by benches/make_decks.py; edit that script, not this deck.
+* Written by benches/make_pair.py; edit that script, not this deck.
 
 .param assist=1
 

@@ -10,10 +10,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import make_decks  # noqa: E402
 
 
-def test_committed_decks_match_writer():
-    print("checking that each committed deck equals its writer's output")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/make_decks.py"), "--check"], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+def test_committed_decks_match_writers():
+    for writer in ("make_decks.py", "make_pair.py"):
+        print(f"checking that the decks of {writer} equal its output")
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / writer), "--check"], capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
 
 
 def test_pwl_puts_real_edges_between_levels():
