@@ -9,34 +9,41 @@ from make_decks import ROWS, cell_ic, checkerboard, extreme
 HERE = Path(__file__).resolve().parent
 NOTICE = "* Written by benches/make_pair.py; edit that script, not this deck."
 
-
 WORD_LINES = "wl0 " + " ".join(["lo"] * 15) + " wlb0 " + " ".join(["hi"] * 15)
+
+# write edge, read edge and end of the run, ns
+WRITE_EDGE = 1.0
+READ_EDGE = 41.0
+END = 60.0
+
+# forced-rail sweep after the transient: setup points, then the rail's range
+SWEEP_STEP = 0.005
+SWEEP_SETUP = 0.1
+RAIL_FROM = 0.15
+RAIL_TO = 0.55
 
 PAIR_WRITE_CIRCUIT = f"""\
 .param assist=1
 
-* A shunt of 1 TOhm on every node lets the operating point converge in every
-* mismatch sample at the cold corners, where it failed in about 1 in 30.
-.option rshunt=1e12
-
 * supply
 vdd vdd 0 {{vdd}}
 
-* clock, a write edge at 1 ns and a read edge at 21 ns
+* clock of the 40 ns bench period, a write edge at 1 ns and a read edge at 41 ns
 * Ideal sources feed kit buffers, so every line sees a real driver.
-vclk clk_in 0 pwl(0 0 1n 0 1.1n {{vdd}} 11n {{vdd}} 11.1n 0 21n 0 21.1n {{vdd}} 31n {{vdd}} 31.1n 0)
-vwe  we_in  0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0)
+vclk clk_in 0 pwl(0 0 1n 0 1.1n {{vdd}} 21n {{vdd}} 21.1n 0 41n 0 41.1n {{vdd}} 61n {{vdd}} 61.1n 0)
+vwe  we_in  0 pwl(0 {{vdd}} 30n {{vdd}} 30.1n 0)
 xbclk clkg clk_in vdd 0 sg13g2_buf_4
 xbwe  wef  we_in  vdd 0 sg13g2_buf_1
 
 * timing, and row 0 driven from the word-line window
 * The row decoder's own timing is covered by wl_timing. Here only the window's
-* width matters, so kit buffers stand in for the selected row's driver.
+* width matters, so kit gates stand in for the selected row's driver, with WLB
+* asserted on writes only as in the decoder.
 xtie_hi hi vdd 0 sg13g2_tiehi
 xtie_lo lo vdd 0 sg13g2_tielo
 xpulse clkg wef preb wlen wcol lat vdd 0 pulse_gen
 xbwl  wl0  wlen vdd 0 sg13g2_buf_4
-xbwlb wlb0 wlen vdd 0 sg13g2_inv_4
+xbwlb wlb0 wlen wef vdd 0 sg13g2_nand2_2
 xcwl  wl0  0 cparasitic c=16f
 xcwlb wlb0 0 cparasitic c=16f
 
@@ -67,24 +74,17 @@ xbh {WORD_LINES} preb lo hi lo lo hi as0 as1 asb0 asb1 snb sob vdd 0 slice
 xc  {WORD_LINES} preb ws wsb hi hi lo as0 as1 asb0 asb1 snc soc vdd 0 slice
 xd  {WORD_LINES} preb ws wsb lo hi lo as0 as1 asb0 asb1 snd sod vdd 0 slice
 
-""" + """
-* neighbour replicas
-* Each is a closed cell on rails of its own, which one sweep after the
-* transient moves to find the level at which a neighbour holding the old value
-* loses it. The sweep starts where only the held state is stable (xr0 with
-* VVDD at 0.25 V, xr1 with VGND at 0.5 V), so no guess can start it in the
-* other state.
-* The replicas have a supply of their own, so that the rest of the deck can be
-* switched off for the sweep and its operating point is trivial.
-vddr vddr 0 {vdd}
-xr0 vddr 0 vddr rvdd0 rgnd0 vddr 0 bitcell
-xr1 vddr 0 vddr rvdd1 rgnd1 vddr 0 bitcell
+* rail forcing for the flip-level sweep
+* Each written column's rails hang on 1 POhm during the transient, which moves
+* them by under a femtoampere. The sweep after it drops the resistors to 1 mOhm,
+* so every neighbour is judged on its own devices and mismatch draw. The sweep
+* starts where only the held state is stable (VVDD at 0.25 V for a held 0,
+* VGND at 0.5 V for a held 1), so no guess can start a cell in the other state.
 vsweep sweep 0 0
-brvdd0 rvdd0 0 v = min({vdd}, 0.25 + 5*v(sweep))
-brgnd0 rgnd0 0 v = max(0, v(sweep) - 0.2)
-brgnd1 rgnd1 0 v = max(0, 0.5 - 5*v(sweep))
-brvdd1 rvdd1 0 v = max(0, min({vdd}, {vdd} + 0.2 - v(sweep)))
-.nodeset v(xpulse.run)=0
+bhold0_vvdd hold0_vvdd 0 v = min({{vdd}}, 0.25 + {{vdd}}*v(sweep)/{SWEEP_SETUP})
+bhold0_vgnd hold0_vgnd 0 v = v(sweep) < {SWEEP_SETUP} ? 0 : {RAIL_FROM} + (v(sweep) - {SWEEP_SETUP})*{(RAIL_TO - RAIL_FROM) / (1 - SWEEP_SETUP):.6g}
+bhold1_vgnd hold1_vgnd 0 v = max(0, 0.5 - 0.5*v(sweep)/{SWEEP_SETUP})
+bhold1_vvdd hold1_vvdd 0 v = v(sweep) < {SWEEP_SETUP} ? {{vdd}} : {{vdd}} - {RAIL_FROM} - (v(sweep) - {SWEEP_SETUP})*{(RAIL_TO - RAIL_FROM) / (1 - SWEEP_SETUP):.6g}
 """
 
 # Start states: (instance, states by row, comment)
@@ -101,8 +101,30 @@ PAIR_WRITE_STATES = [
 WRITTEN = {"xa": 1, "xb": 0, "xc": 1, "xd": 0}
 
 
+def held_neighbours():
+    """(instance, row, held value) of every neighbour that holds the old value of its written cell."""
+    found = []
+    for instance, states, _ in PAIR_WRITE_STATES:
+        if instance not in WRITTEN:
+            continue
+        old = 1 - WRITTEN[instance]
+        found += [(instance, row, old) for row in ROWS[1:] if states[row] == old]
+    return found
+
+
+def forcing():
+    """Rail forcing resistors of the written columns, open during the transient."""
+    lines = []
+    for instance, value in WRITTEN.items():
+        held = 1 - value
+        for rail in ("vvdd", "vgnd"):
+            lines.append(f"rforce_{instance}_{rail} {instance}.{rail} hold{held}_{rail} 1e15")
+    return lines
+
+
 def pair_write():
     lines = ["* pair_write: column writes with neighbours at the old value, then a read", NOTICE, "", PAIR_WRITE_CIRCUIT]
+    lines += forcing() + [""]
 
     # initial states
     lines.append("* start states")
@@ -110,12 +132,20 @@ def pair_write():
         lines += [f"* {comment}"] + cell_ic(instance, states)
 
     # analysis
-    nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xr0.q", "xr0.qb", "xr1.q", "xr1.qb", "rgnd0", "rvdd1", "vddr"]
+    nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xpulse.run"]
     for instance, states, _ in PAIR_WRITE_STATES:
         nodes += [f"{instance}.xc{row}.{node}" for row in ROWS for node in ("q", "qb")]
     lines += ["", "* analysis", ".control"]
     lines += [f"save {' '.join(nodes[start:start + 8])}" for start in range(0, len(nodes), 8)]
-    lines += ["tran 200p 40n", "let half = v(vdd)[0]/2", "let last = length(time) - 1", ""]
+    lines += [f"tran 200p {END:g}n", "let half = v(vdd)[0]/2", "let last = length(time) - 1", ""]
+
+    # start state, since a failed operating point silently drops the .ic lines
+    lines += ["* cells and pulse generator at their start state", "let start_errors = (v(xpulse.run)[0] gt half)"]
+    for instance, states, _ in PAIR_WRITE_STATES:
+        for row, state in enumerate(states):
+            test = "lt" if state else "gt"
+            lines.append(f"let start_errors = start_errors + (v({instance}.xc{row}.q)[0] {test} half)")
+    lines += ["print start_errors", ""]
 
     # write timing, WL 50% to the crossing of Q and QB
     lines += [
@@ -143,46 +173,43 @@ def pair_write():
     ]
 
     # neighbours that hold the old value of the written cell
+    window = f"from=0 to={READ_EDGE - 1:g}n"
     lines += ["* neighbour margin during the write, V(QB) - V(Q) for a held 0 and the reverse for a held 1"]
-    margins, peaks, lows = [], [], []
-    for instance, states, _ in PAIR_WRITE_STATES:
-        if instance not in WRITTEN:
-            continue
-        old = 1 - WRITTEN[instance]
-        for row in ROWS[1:]:
-            if states[row] != old:
-                continue
-            cell = f"{instance}.xc{row}"
-            label = f"{instance}{row}"
-            if old == 0:
-                lines.append(f"let diff = v({cell}.qb) - v({cell}.q)")
-                lines.append(f"meas tran peak_{label} max v({cell}.q) from=0 to=20n")
-                peaks.append(f"peak_{label}")
-            else:
-                lines.append(f"let diff = v({cell}.q) - v({cell}.qb)")
-                lines.append(f"meas tran low_{label} min v({cell}.q) from=0 to=20n")
-                lows.append(f"low_{label}")
-            lines.append(f"meas tran margin_{label} min diff from=0 to=20n")
-            margins.append(f"margin_{label}")
-    lines += extreme("margin", margins, False) + extreme("q_peak", peaks, True) + extreme("q_low", lows, False)
+    margins = []
+    for instance, row, old in held_neighbours():
+        cell = f"{instance}.xc{row}"
+        label = f"{instance}{row}"
+        if old == 0:
+            lines.append(f"let diff = v({cell}.qb) - v({cell}.q)")
+            lines.append(f"meas tran peak_{label} max v({cell}.q) {window}")
+        else:
+            lines.append(f"let diff = v({cell}.q) - v({cell}.qb)")
+            lines.append(f"meas tran peak_{label} min v({cell}.q) {window}")
+        lines.append(f"meas tran margin_{label} min diff {window}")
+        margins.append(f"margin_{label}")
+    lines += extreme("margin", margins, False)
     lines += [
         "let neighbour_margin_mv = 1000*margin",
-        "meas tran peak_vgnd max v(xa.vgnd) from=0 to=20n",
-        "meas tran low_vvdd min v(xb.vvdd) from=0 to=20n",
+        f"meas tran peak_vgnd max v(xa.vgnd) {window}",
+        f"meas tran low_vvdd min v(xb.vvdd) {window}",
         "print neighbour_margin_mv",
         "",
     ]
 
-    # read back of the written cells of the two pairs
+    # read back of the written cells of the two pairs, and the latch pulse
     lines += [
         "* read of the written cells, LAT's start less SO's crossing",
         "meas tran t_lat when v(lat)=half rise=1",
-        "meas tran t_sense when v(sob)=half rise=1 td=21n",
+        "meas tran t_lat_end when v(lat)=half fall=1",
+        f"meas tran t_sense when v(sob)=half rise=1 td={READ_EDGE:g}n",
         "let read_slack_ns = (t_lat - t_sense)*1e9",
+        "let lat_width_ns = (t_lat_end - t_lat)*1e9",
+        f"meas tran lat_peak max v(lat) from={READ_EDGE:g}n to={END:g}n",
+        "let lat_peak_pct = 100*lat_peak/v(vdd)[0]",
         "meas tran so_a find v(soa) when v(lat)=half fall=1",
         "meas tran so_b find v(sob) when v(lat)=half fall=1",
         "let read_errors = (so_a gt half) + (so_b lt half)",
-        "print read_slack_ns read_errors",
+        "print read_slack_ns lat_width_ns lat_peak_pct read_errors",
         "",
     ]
 
@@ -196,31 +223,36 @@ def pair_write():
             flips.append(f"(v({instance}.xc{row}.q)[last] {test} half)")
     lines += ["* unaccessed cells that changed, and written cells that did not", "let flips = 0"]
     lines += [f"let flips = flips + {term}" for term in flips]
-    lines += ["let write_errors = 0"]
+    lines += ["let write_errors = start_errors"]
     for instance, value in WRITTEN.items():
         test = "lt" if value else "gt"
         lines.append(f"let write_errors = write_errors + (v({instance}.xc0.q)[last] {test} half)")
     lines += ["print flips write_errors", ""]
 
-    # static flip level of a neighbour against its own drooped rail
+    # flip level of every held neighbour on its own devices, rails forced
     lines += [
-        "* flip level of a replica neighbour: its Q at the last 10 mV step before I2 switches,",
-        "* swept until the rail has passed every state, so that the switch is always found",
-        "alter vdd dc=0",
-        "dc vsweep 0 0.95 0.01",
-        "let half_dc = 0.5*v(vddr)",
-        "meas dc sweep_flip0 when v(xr0.qb)=half_dc fall=1",
-        "meas dc sweep_flip1 when v(xr1.qb)=half_dc rise=1",
-        "let sweep_kept0 = sweep_flip0 - 0.01",
-        "let sweep_kept1 = sweep_flip1 - 0.01",
-        "meas dc q_flip0 find v(xr0.q) at=sweep_kept0",
-        "meas dc q_flip1 find v(xr1.q) at=sweep_kept1",
-        "meas dc rail_flip0 find v(rgnd0) at=sweep_flip0",
-        "meas dc rail_flip1 find v(rvdd1) at=sweep_flip1",
-        "setplot tran1",
-        "let margin_held0 = dc1.q_flip0 - q_peak",
-        "let margin_held1 = q_low - dc1.q_flip1",
-        *extreme("q_margin", ["margin_held0", "margin_held1"], False),
+        "* flip level of each neighbour: its Q at the last sweep step before its I2 switches",
+        *[f"alter {line.split()[0]} 1e-3" for line in forcing()],
+        f"dc vsweep 0 1 {SWEEP_STEP:g}",
+        "let half_dc = 0.5*v(vdd)",
+    ]
+    q_margins = []
+    for instance, row, old in held_neighbours():
+        cell = f"{instance}.xc{row}"
+        label = f"{instance}{row}"
+        edge = "fall" if old == 0 else "rise"
+        lines += [
+            f"meas dc switch_{label} when v({cell}.qb)=half_dc {edge}=1",
+            f"let kept_{label} = switch_{label} - {SWEEP_STEP:g}",
+            f"meas dc flip_{label} find v({cell}.q) at=kept_{label}",
+        ]
+        if old == 0:
+            q_margins.append(f"(dc1.flip_{label} - tran1.peak_{label})")
+        else:
+            q_margins.append(f"(tran1.peak_{label} - dc1.flip_{label})")
+    lines += ["setplot tran1"]
+    lines += extreme("q_margin", q_margins, False)
+    lines += [
         "let neighbour_q_margin_mv = 1000*q_margin",
         "print neighbour_q_margin_mv",
         "rusage time",

@@ -3,10 +3,10 @@
 .include ../spice/bitcell.sp
 .include ../spice/slice.sp
 
-* hold the word line on and the bitline at the precharge level
+* hold the word line on, WLB off as on every read, and the bitline at the precharge level
 vdd vdd 0 {vdd}
 vwl wl 0 {vdd}
-vwlb wlb 0 0
+vwlb wlb 0 {vdd}
 vbl bl 0 {vdd}
 
 * keep both strong rail devices on, assist code 1

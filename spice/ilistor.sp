@@ -8,7 +8,7 @@ XCTRL CLK HOLD TEST A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 WE ASSIST0 ASSIST1 TA
 + AR1 AR2 AR3 AR4 ARB1 ARB2 ARB3 ARB4 WEF SEL0 SEL0B SEL1 SEL1B WSEL0 WSEL0B WSEL1 WSEL1B
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 AS0 AS1 ASB0 ASB1 VDD VSS control
 XPULSE CLKG WEF PREB WLEN WCOL LAT VDD VSS pulse_gen
-XROW AR1 AR2 AR3 AR4 ARB1 ARB2 ARB3 ARB4 WLEN
+XROW AR1 AR2 AR3 AR4 ARB1 ARB2 ARB3 ARB4 WLEN WEF
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 VDD VSS row_decoder
 
