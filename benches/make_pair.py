@@ -17,7 +17,7 @@ READ_EDGE = 41.0
 END = 60.0
 
 # forced-rail sweep after the transient: setup points, then the rail's range
-SWEEP_STEP = 0.005
+SWEEP_STEP = 0.01
 SWEEP_SETUP = 0.1
 RAIL_FROM = 0.15
 RAIL_TO = 0.55
@@ -76,7 +76,7 @@ xd  {WORD_LINES} preb ws wsb lo hi lo as0 as1 asb0 asb1 snd sod vdd 0 slice
 
 * rail forcing for the flip-level sweep
 * Each written column's rails hang on 1 POhm during the transient, which moves
-* them by under a femtoampere. The sweep after it drops the resistors to 1 mOhm,
+* them by under a femtoampere. The sweep after it drops the resistors to 1 Ohm,
 * so every neighbour is judged on its own devices and mismatch draw. The sweep
 * starts where only the held state is stable (VVDD at 0.25 V for a held 0,
 * VGND at 0.5 V for a held 1), so no guess can start a cell in the other state.
@@ -137,7 +137,7 @@ def pair_write():
         nodes += [f"{instance}.xc{row}.{node}" for row in ROWS for node in ("q", "qb")]
     lines += ["", "* analysis", ".control"]
     lines += [f"save {' '.join(nodes[start:start + 8])}" for start in range(0, len(nodes), 8)]
-    lines += [f"tran 200p {END:g}n", "let half = v(vdd)[0]/2", "let last = length(time) - 1", ""]
+    lines += [f"tran 1n {END:g}n", "let half = v(vdd)[0]/2", "let last = length(time) - 1", ""]
 
     # start state, since a failed operating point silently drops the .ic lines
     lines += ["* cells and pulse generator at their start state", "let start_errors = (v(xpulse.run)[0] gt half)"]
@@ -232,7 +232,7 @@ def pair_write():
     # flip level of every held neighbour on its own devices, rails forced
     lines += [
         "* flip level of each neighbour: its Q at the last sweep step before its I2 switches",
-        *[f"alter {line.split()[0]} 1e-3" for line in forcing()],
+        *[f"alter {line.split()[0]} 1" for line in forcing()],
         f"dc vsweep 0 1 {SWEEP_STEP:g}",
         "let half_dc = 0.5*v(vdd)",
     ]
