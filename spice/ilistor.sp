@@ -72,21 +72,25 @@ XLAT5 SO5 LAT Q5 VDD VSS latch
 XLAT6 SO6 LAT Q6 VDD VSS latch
 XLAT7 SO7 LAT Q7 VDD VSS latch
 
-* wire loads of the lines across the 16 columns, 80 um each
-XCPREB PREB VSS cparasitic c=16f
-XCWSEL0 WSEL0 VSS cparasitic c=16f
-XCWSEL0B WSEL0B VSS cparasitic c=16f
-XCWSEL1 WSEL1 VSS cparasitic c=16f
-XCWSEL1B WSEL1B VSS cparasitic c=16f
-XCSEL0 SEL0 VSS cparasitic c=16f
-XCSEL0B SEL0B VSS cparasitic c=16f
-XCSEL1 SEL1 VSS cparasitic c=16f
-XCSEL1B SEL1B VSS cparasitic c=16f
-XCAS0 AS0 VSS cparasitic c=16f
-XCAS1 AS1 VSS cparasitic c=16f
-XCASB0 ASB0 VSS cparasitic c=16f
-XCASB1 ASB1 VSS cparasitic c=16f
-XCLAT LAT VSS cparasitic c=16f
+* wire loads of the lines across the 16 columns
+* The drawn slices carry PREB and the assist lines across the array, so only a
+* 5 um lead-in is estimated for them. Each slice draws only its own select
+* lines, so the 8 slices of the other column (55 um) and the lead-in are
+* estimated for those. LAT runs along the 8 latches, 110 um.
+XCPREB PREB VSS cparasitic c=1f
+XCWSEL0 WSEL0 VSS cparasitic c=12f
+XCWSEL0B WSEL0B VSS cparasitic c=12f
+XCWSEL1 WSEL1 VSS cparasitic c=12f
+XCWSEL1B WSEL1B VSS cparasitic c=12f
+XCSEL0 SEL0 VSS cparasitic c=12f
+XCSEL0B SEL0B VSS cparasitic c=12f
+XCSEL1 SEL1 VSS cparasitic c=12f
+XCSEL1B SEL1B VSS cparasitic c=12f
+XCAS0 AS0 VSS cparasitic c=1f
+XCAS1 AS1 VSS cparasitic c=1f
+XCASB0 ASB0 VSS cparasitic c=1f
+XCASB1 ASB1 VSS cparasitic c=1f
+XCLAT LAT VSS cparasitic c=22f
 * data lines span one pair, 10 um
 XCDIN0 DIN0 VSS cparasitic c=2f
 XCDIN1 DIN1 VSS cparasitic c=2f

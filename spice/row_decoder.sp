@@ -41,9 +41,11 @@ XSB_N2 SELB WEB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XWLB_N WLB SELB VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 XWLB_P WLB SELB VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
 
-* estimated wire loads, far end of WL and WLB
-XCWL WL VSS cparasitic c=16f
-XCWLB WLB VSS cparasitic c=16f
+* estimated wire loads, the 5 um from the driver to the first column
+* The drawn slices carry WL and WLB across the array, so only the lead-in is
+* estimated here.
+XCWL WL VSS cparasitic c=1f
+XCWLB WLB VSS cparasitic c=1f
 .ends row_driver
 
 .subckt row_decoder AR1 AR2 AR3 AR4 ARB1 ARB2 ARB3 ARB4 WLEN WEF WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 VDD VSS

@@ -70,11 +70,4 @@ XMP BL SELB SN VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 * strong pull-up puts the trip point high, so a read of 0 needs a small swing
 XSP SO SN VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XSN SO SN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-
-* wire loads
-* estimated at the far end of the column until the slice is drawn
-XCBL BL VSS cparasitic c=12f
-XCVVDD VVDD VSS cparasitic c=10f
-XCVGND VGND VSS cparasitic c=10f
-XCSN SN VSS cparasitic c=3f
 .ends slice
