@@ -80,3 +80,36 @@ operating point is trivial. Sample 22 at sf_cold still fails, so the
 pair_write rows stay in signoff/pending. A 1 GOhm shunt was tried first and
 rejected: it pulled a half-switched replica cell to mid-rail, where it no
 longer switched.
+
+Neighbour flip margin thin at fs_hot
+------------------------------------
+
+The first cell held the lone neighbour of a column written with 1 only about
+6 mV from a flip at mean minus 4 sigma at fs_hot (finding L1 of the review of
+the first landed macro). A neighbour holding 0 rides up on VGND with the
+written cell, and flips once its Q reaches its own I2's trip point. fs is
+worst because the gate passes the 1 mostly through its slow PMOS while I1's
+fast NMOS holds Q down, so the written cell flips late and VGND climbs far.
+
+Widening the gate's PMOS alone moved the margin by 2 mV (nominal pair_write
+at fs_hot, 60.7 to 63.1 mV). Raising I2's trip point moved it by 33 mV: I2's
+NMOS went from 0.40/0.30 um to 0.80/0.13 um and its PMOS from 0.80/0.20 um to
+1.60/0.20 um, which also doubles its gate area against trip-point spread. A
+neighbour holding 1 keeps about 280 mV, so the trip point can move up. The
+gate's PMOS went to 0.80 um all the same, because with the new I2 a write of
+1 at ss_cold took 6.96 ns with a 0.40 um PMOS and 4.17 ns with 0.80 um.
+
+WLB is now asserted on writes only. A read passes its 0 through the gate's
+NMOS alone, so the wider PMOS costs nothing in read SNM, which rose from
+103 mV to 199 mV (mean, fs_hot, 85 C).
+
+Leakage of the cell in standby
+------------------------------
+
+The standby current was 1.85 uA at ff_hot and 0.6 V before the test engine,
+against 2 uA. On this kit a longer NMOS leaks more (reverse short-channel
+effect): at ff, 85 C and 0.6 V an NMOS of 1 um leaks 1.1 nA at L = 0.13 um and
+6.4 nA at L = 0.30 um, while a PMOS leaks 2.5 nA at 0.13 um and 0.5 nA at
+0.30 um. I2's NMOS at L = 0.30 um was the largest leaker of a cell holding 0.
+It is now short, and I1's pull-up MP1 is now long (0.40/0.30 um). The
+standby bench then gave 1.28 uA (array all 0, the larger of the two states).
