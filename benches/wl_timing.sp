@@ -46,7 +46,7 @@ xdb4 arb4 arb4_buf vdd 0 sg13g2_dlygate4sd1_1
 
 * blocks
 xpulse clkg wef preb wlen wcol lat vdd_pulse 0 pulse_gen
-xdecode ar1 ar2 ar3 ar4 arb1 arb2 arb3 arb4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xdecode ar1 ar2 ar3 ar4 arb1 arb2 arb3 arb4 wlen wef wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd_decode 0 row_decoder
 
 * cells on the measured rows
@@ -150,17 +150,18 @@ xwlat lat 0 cparasitic c=16f
 .meas tran clk_r when v(clkg)={vdd/2} rise=2
 .meas tran wl_r_up when v(wl15)={vdd/2} rise=1 td={t2}
 .meas tran wl_r_down when v(wl15)={vdd/2} fall=1 td={t2}
-.meas tran wlb_r_down when v(wlb15)={vdd/2} fall=1 td={t2}
-.meas tran wlb_r_up when v(wlb15)={vdd/2} rise=1 td={t2}
 .meas tran pre_r_up when v(preb)={vdd/2} rise=2
 .meas tran pre_r_down when v(preb)={vdd/2} fall=2
 .meas tran wlen_r_down when v(wlen)={vdd/2} fall=2
 .meas tran lat_up when v(lat)={vdd/2} rise=1 td={t2}
 .meas tran lat_down when v(lat)={vdd/2} fall=1 td={t2}
+.meas tran lat_peak_v max v(lat) from={t2} to={2*period}
 
 * pulses in the wrong access
+* WLB is asserted on writes only, so the read row's WLB stays high.
 .meas tran lat_in_write max v(lat) from=0 to={t2}
 .meas tran wcol_in_read max v(wcol) from={t2} to={2*period}
+.meas tran wlb_in_read min v(wlb15) from={t2} to={2*period}
 
 * unselected rows
 * A row counts as wrong if its WL rose or its WLB fell past VDD/2 while it was
@@ -209,15 +210,16 @@ xwlat lat 0 cparasitic c=16f
 .meas tran clk_to_wl_ns param='max(wl_w_up - clk_w, wl_r_up - clk_r)*1e9'
 .meas tran wlen_delay_ns param='(wlen_w_up - clk_w)*1e9'
 .meas tran wl_width_ns param='min(wl_w_down - wl_w_up, wl_r_down - wl_r_up)*1e9'
-.meas tran wl_skew_ns param='max(max(abs(wlb_w_down - wl_w_up), abs(wlb_w_up - wl_w_down)), max(abs(wlb_r_down - wl_r_up), abs(wlb_r_up - wl_r_down)))*1e9'
+.meas tran wl_skew_ns param='max(abs(wlb_w_down - wl_w_up), abs(wlb_w_up - wl_w_down))*1e9'
 .meas tran prel_ns param='max(pre_w_up - clk_w, pre_r_up - clk_r)*1e9'
 .meas tran wcol_lead_ns param='(wlen_w_up - wcol_up)*1e9'
 .meas tran wcol_tail_ns param='(wcol_down - wl_w_down)*1e9'
 .meas tran lat_delay_ns param='(lat_up - wl_r_up)*1e9'
 .meas tran lat_width_ns param='(lat_down - lat_up)*1e9'
 .meas tran lat_end_ns param='(wlen_r_down - lat_down)*1e9'
+.meas tran lat_hold_ns param='(pre_r_down - lat_down)*1e9'
 .meas tran pre_after_ns param='min(pre_w_down - max(wl_w_down, wcol_down), pre_r_down - wl_r_down)*1e9'
-.meas tran stray_pulses param='(lat_in_write > vdd/2) + (wcol_in_read > vdd/2)'
+.meas tran stray_pulses param='(lat_in_write > vdd/2) + (wcol_in_read > vdd/2) + (wlb_in_read < vdd/2)'
 .meas tran wrong_rows param='max(wl0_max > vdd/2, wlb0_min < vdd/2) + max(wl1_max > vdd/2, wlb1_min < vdd/2) + max(wl2_max > vdd/2, wlb2_min < vdd/2) + max(wl3_max > vdd/2, wlb3_min < vdd/2) + max(wl4_max > vdd/2, wlb4_min < vdd/2) + max(wl5_max > vdd/2, wlb5_min < vdd/2) + max(wl6_max > vdd/2, wlb6_min < vdd/2) + max(wl7_max > vdd/2, wlb7_min < vdd/2) + max(wl8_max > vdd/2, wlb8_min < vdd/2) + max(wl9_max > vdd/2, wlb9_min < vdd/2) + max(wl10_max > vdd/2, wlb10_min < vdd/2) + max(wl11_max > vdd/2, wlb11_min < vdd/2) + max(wl12_max > vdd/2, wlb12_min < vdd/2) + max(wl13_max > vdd/2, wlb13_min < vdd/2) + max(wl14_max > vdd/2, wlb14_min < vdd/2) + max(wl15_max > vdd/2, wlb15_min < vdd/2)'
 .meas tran energy_pulse_fj param='-charge_pulse*vdd*1e15'
 .meas tran energy_decoder_fj param='-charge_decode*vdd*1e15'
