@@ -3,15 +3,19 @@
 
 .param assist=1
 
-* supply
+* supplies
+* The timing path has a supply of its own, so that the flip-level sweep after
+* the transient can switch it off. Its outputs then sit at their idle levels,
+* and the sweep's operating point has no long chain of gates to solve.
 vdd vdd 0 {vdd}
+vtiming vtiming 0 {vdd}
 
 * clock of the 40 ns bench period, a write edge at 1 ns and a read edge at 41 ns
 * Ideal sources feed kit buffers, so every line sees a real driver.
 vclk clk_in 0 pwl(0 0 1n 0 1.1n {vdd} 21n {vdd} 21.1n 0 41n 0 41.1n {vdd} 61n {vdd} 61.1n 0)
 vwe  we_in  0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
-xbclk clkg clk_in vdd 0 sg13g2_buf_4
-xbwe  wef  we_in  vdd 0 sg13g2_buf_1
+xbclk clkg clk_in vtiming 0 sg13g2_buf_4
+xbwe  wef  we_in  vtiming 0 sg13g2_buf_1
 
 * timing, and row 0 driven from the word-line window
 * The row decoder's own timing is covered by wl_timing. Here only the window's
@@ -19,7 +23,7 @@ xbwe  wef  we_in  vdd 0 sg13g2_buf_1
 * asserted on writes only as in the decoder.
 xtie_hi hi vdd 0 sg13g2_tiehi
 xtie_lo lo vdd 0 sg13g2_tielo
-xpulse clkg wef preb wlen wcol lat vdd 0 pulse_gen
+xpulse clkg wef preb wlen wcol lat vtiming 0 pulse_gen
 xbwl  wl0  wlen vdd 0 sg13g2_buf_4
 xbwlb wlb0 wlen wef vdd 0 sg13g2_nand2_2
 xcwl  wl0  0 cparasitic c=16f
@@ -581,6 +585,10 @@ let write_errors = write_errors + (v(xd.xc0.q)[last] gt half)
 print flips write_errors
 
 * flip level of each neighbour: its Q at the last sweep step before its I2 switches
+alter vtiming dc=0
+* A neighbour's flip is a jump between sweep points, which takes more
+* Newton steps than the default 50 on this kit's model.
+option itl2=400
 alter rforce_xa_vvdd 1
 alter rforce_xa_vgnd 1
 alter rforce_xb_vvdd 1
