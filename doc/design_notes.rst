@@ -113,3 +113,53 @@ effect): at ff, 85 C and 0.6 V an NMOS of 1 um leaks 1.1 nA at L = 0.13 um and
 0.30 um. I2's NMOS at L = 0.30 um was the largest leaker of a cell holding 0.
 It is now short, and I1's pull-up MP1 is now long (0.40/0.30 um). The
 standby bench then gave 1.28 uA (array all 0, the larger of the two states).
+
+Pulse generator idle state
+--------------------------
+
+The run latch of the first pulse generator was cleared from the end of its
+own delay chain, so with CLKG low its idle state was set only through a loop
+of 15 inverting stages inside a NAND latch. That loop has a near-metastable
+DC solution, and one pair_write sample at sf_cold lost its operating point to
+it (finding L2). Clearing the latch from CLKG still left a latch, and 4 of 30
+sf_cold samples fell back to a transient operating point. The latch is now
+gone: RUN follows CLKG through two inverters, so the block has no loop and
+its idle state follows from its inputs. Each window is still the interval
+between two taps of the chain, but CLK must now stay high until the
+precharge returns, which takes 14 ns at ss_cold and 16 ns at tt and 0.65 V.
+The bench clock's 20 ns high time leaves 6 ns and 4 ns.
+
+The latch pulse was 1.31 ns wide at sf_cold and 0.26 ns at ff_hot from the
+five short stages D7 to D11 (finding L6). It now ends on a branch of long
+stages from D6, whose delay moves about half as much between corners, and
+is at least 1.58 ns wide (ss, 0 C, 1.32 V) and above 90% of VDD at every
+corner and crossing run with wl_timing.
+
+Operating point on this kit's transistor model
+----------------------------------------------
+
+Even without any loop, ngspice's plain Newton iteration from its zero start
+fails on a chain of about eight inverters or more, because the kit's model
+has no voltage limiting. Every bench then went through gmin stepping, and
+under mismatch often through true gmin and source stepping as well, which
+took 27 s of pair_write's 42 s and up to 250 s in some samples. Skipping the
+plain iteration (`noopiter`) lets dynamic gmin stepping converge in about a
+third of the iterations, and every bench now runs with it. The message
+'gmin stepping' can't be removed by the circuit. Because ngspice falls back
+to a transient operating point without an error, every bench that starts
+from a stored state checks each cell and the pulse generator at its first
+time point and counts a miss as an error.
+
+Neighbour flip level measured on the neighbours
+-----------------------------------------------
+
+The flip level of a neighbour used to come from a replica cell, a separate
+mismatch draw (finding L1). pair_write now pulls each written column's
+drooping rail through 1 Ohm after the transient and sweeps it in DC, so each
+neighbour's flip level is found on its own devices. A transient ramp of the
+rail was tried first and rejected: at ss_cold a neighbour's Q could not
+follow the rail through I1's pull-down, which is deep in subthreshold near
+the flip, so no neighbour flipped even at 0.6 V. The DC sweep at first lost
+its operating point at ss_cold with the pulse generator's chain in the
+circuit. The timing path now has a supply of its own, which the sweep
+switches off, so its outputs sit at their idle levels.
