@@ -17,7 +17,7 @@ READ_EDGE = 41.0
 END = 60.0
 
 # forced-rail sweep after the transient: setup points, then the rail's range
-SWEEP_STEP = 0.016
+SWEEP_STEP = 0.008
 SWEEP_SETUP = 0.048
 RAIL_FROM = 0.2
 RAIL_TO = 0.5

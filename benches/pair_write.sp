@@ -597,103 +597,103 @@ alter rforce_xc_vvdd 1
 alter rforce_xc_vgnd 1
 alter rforce_xd_vvdd 1
 alter rforce_xd_vgnd 1
-dc vsweep 0 1 0.016
+dc vsweep 0 1 0.008
 let half_dc = 0.5*v(vdd)
 meas dc switch_xa1 when v(xa.xc1.qb)=half_dc fall=1
-let kept_xa1 = switch_xa1 - 0.016
+let kept_xa1 = switch_xa1 - 0.008
 meas dc flip_xa1 find v(xa.xc1.q) at=kept_xa1
 meas dc switch_xa2 when v(xa.xc2.qb)=half_dc fall=1
-let kept_xa2 = switch_xa2 - 0.016
+let kept_xa2 = switch_xa2 - 0.008
 meas dc flip_xa2 find v(xa.xc2.q) at=kept_xa2
 meas dc switch_xa3 when v(xa.xc3.qb)=half_dc fall=1
-let kept_xa3 = switch_xa3 - 0.016
+let kept_xa3 = switch_xa3 - 0.008
 meas dc flip_xa3 find v(xa.xc3.q) at=kept_xa3
 meas dc switch_xa4 when v(xa.xc4.qb)=half_dc fall=1
-let kept_xa4 = switch_xa4 - 0.016
+let kept_xa4 = switch_xa4 - 0.008
 meas dc flip_xa4 find v(xa.xc4.q) at=kept_xa4
 meas dc switch_xa5 when v(xa.xc5.qb)=half_dc fall=1
-let kept_xa5 = switch_xa5 - 0.016
+let kept_xa5 = switch_xa5 - 0.008
 meas dc flip_xa5 find v(xa.xc5.q) at=kept_xa5
 meas dc switch_xa6 when v(xa.xc6.qb)=half_dc fall=1
-let kept_xa6 = switch_xa6 - 0.016
+let kept_xa6 = switch_xa6 - 0.008
 meas dc flip_xa6 find v(xa.xc6.q) at=kept_xa6
 meas dc switch_xa7 when v(xa.xc7.qb)=half_dc fall=1
-let kept_xa7 = switch_xa7 - 0.016
+let kept_xa7 = switch_xa7 - 0.008
 meas dc flip_xa7 find v(xa.xc7.q) at=kept_xa7
 meas dc switch_xa8 when v(xa.xc8.qb)=half_dc fall=1
-let kept_xa8 = switch_xa8 - 0.016
+let kept_xa8 = switch_xa8 - 0.008
 meas dc flip_xa8 find v(xa.xc8.q) at=kept_xa8
 meas dc switch_xa9 when v(xa.xc9.qb)=half_dc fall=1
-let kept_xa9 = switch_xa9 - 0.016
+let kept_xa9 = switch_xa9 - 0.008
 meas dc flip_xa9 find v(xa.xc9.q) at=kept_xa9
 meas dc switch_xa10 when v(xa.xc10.qb)=half_dc fall=1
-let kept_xa10 = switch_xa10 - 0.016
+let kept_xa10 = switch_xa10 - 0.008
 meas dc flip_xa10 find v(xa.xc10.q) at=kept_xa10
 meas dc switch_xa11 when v(xa.xc11.qb)=half_dc fall=1
-let kept_xa11 = switch_xa11 - 0.016
+let kept_xa11 = switch_xa11 - 0.008
 meas dc flip_xa11 find v(xa.xc11.q) at=kept_xa11
 meas dc switch_xa12 when v(xa.xc12.qb)=half_dc fall=1
-let kept_xa12 = switch_xa12 - 0.016
+let kept_xa12 = switch_xa12 - 0.008
 meas dc flip_xa12 find v(xa.xc12.q) at=kept_xa12
 meas dc switch_xa13 when v(xa.xc13.qb)=half_dc fall=1
-let kept_xa13 = switch_xa13 - 0.016
+let kept_xa13 = switch_xa13 - 0.008
 meas dc flip_xa13 find v(xa.xc13.q) at=kept_xa13
 meas dc switch_xa14 when v(xa.xc14.qb)=half_dc fall=1
-let kept_xa14 = switch_xa14 - 0.016
+let kept_xa14 = switch_xa14 - 0.008
 meas dc flip_xa14 find v(xa.xc14.q) at=kept_xa14
 meas dc switch_xa15 when v(xa.xc15.qb)=half_dc fall=1
-let kept_xa15 = switch_xa15 - 0.016
+let kept_xa15 = switch_xa15 - 0.008
 meas dc flip_xa15 find v(xa.xc15.q) at=kept_xa15
 meas dc switch_xb1 when v(xb.xc1.qb)=half_dc rise=1
-let kept_xb1 = switch_xb1 - 0.016
+let kept_xb1 = switch_xb1 - 0.008
 meas dc flip_xb1 find v(xb.xc1.q) at=kept_xb1
 meas dc switch_xb2 when v(xb.xc2.qb)=half_dc rise=1
-let kept_xb2 = switch_xb2 - 0.016
+let kept_xb2 = switch_xb2 - 0.008
 meas dc flip_xb2 find v(xb.xc2.q) at=kept_xb2
 meas dc switch_xb3 when v(xb.xc3.qb)=half_dc rise=1
-let kept_xb3 = switch_xb3 - 0.016
+let kept_xb3 = switch_xb3 - 0.008
 meas dc flip_xb3 find v(xb.xc3.q) at=kept_xb3
 meas dc switch_xb4 when v(xb.xc4.qb)=half_dc rise=1
-let kept_xb4 = switch_xb4 - 0.016
+let kept_xb4 = switch_xb4 - 0.008
 meas dc flip_xb4 find v(xb.xc4.q) at=kept_xb4
 meas dc switch_xb5 when v(xb.xc5.qb)=half_dc rise=1
-let kept_xb5 = switch_xb5 - 0.016
+let kept_xb5 = switch_xb5 - 0.008
 meas dc flip_xb5 find v(xb.xc5.q) at=kept_xb5
 meas dc switch_xb6 when v(xb.xc6.qb)=half_dc rise=1
-let kept_xb6 = switch_xb6 - 0.016
+let kept_xb6 = switch_xb6 - 0.008
 meas dc flip_xb6 find v(xb.xc6.q) at=kept_xb6
 meas dc switch_xb7 when v(xb.xc7.qb)=half_dc rise=1
-let kept_xb7 = switch_xb7 - 0.016
+let kept_xb7 = switch_xb7 - 0.008
 meas dc flip_xb7 find v(xb.xc7.q) at=kept_xb7
 meas dc switch_xb8 when v(xb.xc8.qb)=half_dc rise=1
-let kept_xb8 = switch_xb8 - 0.016
+let kept_xb8 = switch_xb8 - 0.008
 meas dc flip_xb8 find v(xb.xc8.q) at=kept_xb8
 meas dc switch_xb9 when v(xb.xc9.qb)=half_dc rise=1
-let kept_xb9 = switch_xb9 - 0.016
+let kept_xb9 = switch_xb9 - 0.008
 meas dc flip_xb9 find v(xb.xc9.q) at=kept_xb9
 meas dc switch_xb10 when v(xb.xc10.qb)=half_dc rise=1
-let kept_xb10 = switch_xb10 - 0.016
+let kept_xb10 = switch_xb10 - 0.008
 meas dc flip_xb10 find v(xb.xc10.q) at=kept_xb10
 meas dc switch_xb11 when v(xb.xc11.qb)=half_dc rise=1
-let kept_xb11 = switch_xb11 - 0.016
+let kept_xb11 = switch_xb11 - 0.008
 meas dc flip_xb11 find v(xb.xc11.q) at=kept_xb11
 meas dc switch_xb12 when v(xb.xc12.qb)=half_dc rise=1
-let kept_xb12 = switch_xb12 - 0.016
+let kept_xb12 = switch_xb12 - 0.008
 meas dc flip_xb12 find v(xb.xc12.q) at=kept_xb12
 meas dc switch_xb13 when v(xb.xc13.qb)=half_dc rise=1
-let kept_xb13 = switch_xb13 - 0.016
+let kept_xb13 = switch_xb13 - 0.008
 meas dc flip_xb13 find v(xb.xc13.q) at=kept_xb13
 meas dc switch_xb14 when v(xb.xc14.qb)=half_dc rise=1
-let kept_xb14 = switch_xb14 - 0.016
+let kept_xb14 = switch_xb14 - 0.008
 meas dc flip_xb14 find v(xb.xc14.q) at=kept_xb14
 meas dc switch_xb15 when v(xb.xc15.qb)=half_dc rise=1
-let kept_xb15 = switch_xb15 - 0.016
+let kept_xb15 = switch_xb15 - 0.008
 meas dc flip_xb15 find v(xb.xc15.q) at=kept_xb15
 meas dc switch_xc1 when v(xc.xc1.qb)=half_dc fall=1
-let kept_xc1 = switch_xc1 - 0.016
+let kept_xc1 = switch_xc1 - 0.008
 meas dc flip_xc1 find v(xc.xc1.q) at=kept_xc1
 meas dc switch_xd1 when v(xd.xc1.qb)=half_dc rise=1
-let kept_xd1 = switch_xd1 - 0.016
+let kept_xd1 = switch_xd1 - 0.008
 meas dc flip_xd1 find v(xd.xc1.q) at=kept_xd1
 setplot tran1
 let q_margin = (dc1.flip_xa1 - tran1.peak_xa1)
