@@ -1,18 +1,23 @@
 #!/usr/bin/env python3
 """Bench deck writer"""
 
+import random
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROWS = range(16)
-NOTICE = "* Written by benches/make_decks.py; edit that script, not this deck."
+WORDS = range(32)
+WRITER = "benches/make_decks.py"
+NOTICE = f"* Written by {WRITER}; edit that script, not this deck."
 
 
 def cell_ic(instance, states):
     """.ic lines that put each cell of a column in its state (1 or 0)."""
     lines = []
     for row, state in enumerate(states):
+        if state not in (0, 1):
+            raise ValueError(f"cell {row} of {instance} has state {state!r}, not 0 or 1")
         q, qb = ("{vdd}", "0") if state else ("0", "{vdd}")
         lines.append(f".ic v({instance}.xc{row}.q)={q} v({instance}.xc{row}.qb)={qb}")
     return lines
@@ -30,6 +35,11 @@ def checkerboard(first):
     return [(first + row) % 2 for row in ROWS]
 
 
+def generated(what):
+    """First line of an include file, naming its writer."""
+    return f"* {what}, written by {WRITER}; edit that script, not this file."
+
+
 # Whole macro
 
 PERIOD = 40.0
@@ -37,6 +47,25 @@ FIRST_EDGE = 10.0
 EDGE_NS = 0.1
 PINS_IN = ["CLK"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(8)] + ["WE", "HOLD", "ASSIST0", "ASSIST1"]
 TEST_SIDE = ["TEST"] + [f"TA{i}" for i in range(5)] + [f"TD{i}" for i in range(8)] + ["TWE"]
+RUN = "xpulse.run"
+
+# KLU keeps the cost of each point down in the whole-macro decks. It stays out
+# of the mismatch benches, where it failed the operating point with initial
+# conditions at the cold corners.
+SOLVER = [
+    "* solver",
+    "* At KLU's default pivot threshold (1e-3), quiet nodes carried about 10 uV of",
+    "* numerical noise, which stopped Newton and ended runs on 'timestep too small'.",
+    "* A threshold of 0.01 removes the noise at no cost. The 10 uV node tolerance",
+    "* saves a few percent of the iterations and moves no edge.",
+    "* Trapezoidal integration rang from point to point on stiff quiet nodes once",
+    "* the step grew after an access, and at 0.65 V the ringing ended the run the",
+    "* same way. A little damping (xmu 0.45, where 0.5 is pure trapezoidal) stops it.",
+    ".option klu pivrel=0.01 vntol=1e-5 xmu=0.45",
+]
+
+# The edges set the step. The cap only bounds the idle part of each period.
+MAX_STEP = "2n"
 
 
 def word_data(address):
@@ -74,35 +103,6 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-# KLU takes a whole-macro clock cycle from about 45 s to about 30 s of CPU at
-# reltol 1e-4. Eased tolerances (reltol 1e-3 or 5e-4 with vntol 1e-5 and
-# abstol 1e-11) were faster still, but each stopped a pattern on 'timestep too
-# small'. KLU stays out of the mismatch benches, where it failed the operating
-# point with initial conditions at the cold corners.
-LOOSE = ["* KLU solver for the whole macro", ".option klu"]
-
-
-def macro_header(title, supply):
-    """The macro, its supplies and the drivers of its pins, for one instance xm."""
-    lines = [title, NOTICE, "", ".include ../spice/ilistor.sp", "", *LOOSE, "", "* supplies",
-             "* The drivers have their own supply, so the macro's energy is taken alone.",
-             f"vdd vdd 0 {supply}", f"vdrv vdrv 0 {supply}", ""]
-    lines += ["* pin drivers, kit buffers fed by sources with real edges"]
-    for pin in PINS_IN:
-        lines.append(f"xb_{pin.lower()} {pin.lower()} {pin.lower()}_in vdrv 0 sg13g2_buf_1")
-    lines += ["", "* test side held off until the March C- engine drives it", "xtie_lo test_lo vdrv 0 sg13g2_tielo"]
-    lines += ["", "* outputs loaded by a kit buffer and 10 fF of wire each"]
-    for bit in range(8):
-        lines.append(f"xl_q{bit} q{bit}_load q{bit} vdrv 0 sg13g2_buf_1")
-        lines.append(f"xcq{bit} q{bit} 0 cparasitic c=10f")
-    pins = " ".join(pin.lower() for pin in ["CLK"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(8)] + ["WE"])
-    pins += " " + " ".join(f"q{bit}" for bit in range(8)) + " hold assist0 assist1 "
-    pins += " ".join(["test_lo"] * len(TEST_SIDE))
-    lines += ["", "* macro", f"xm {pins} vdd 0 ilistor"]
-    lines += ["* The pulse generator's run latch has a metastable operating point, so the", "* solver is steered to its idle state.", ".nodeset v(xm.xpulse.run)=0", ""]
-    return lines
-
-
 def drive(values):
     """Source lines for every input pin from {pin: [(time, bit)]}."""
     return [f"v_{pin.lower()} {pin.lower()}_in 0 {pwl([(time, level(bit)) for time, bit in points])}" for pin, points in values.items()]
@@ -115,138 +115,254 @@ def clock(edges, end):
     return points
 
 
-def array_ic(state):
-    """.ic lines for all 256 cells, from state(column, row) giving 1 or 0."""
+def macro_pins():
+    """Kit buffers on every input pin, the tied-off test side and the loads of Q."""
+    lines = [generated("Pin drivers and loads of the whole-macro benches"), "",
+             "* input drivers, kit buffers on the sources' nets pin_in"]
+    for pin in PINS_IN:
+        lines.append(f"xb_{pin.lower()} {pin.lower()} {pin.lower()}_in vdrv 0 sg13g2_buf_1")
+    lines += ["", "* test side held off until the March C- engine drives it", "xtie_lo test_lo vdrv 0 sg13g2_tielo"]
+    lines += ["", "* outputs, a kit buffer and 10 fF of wire each"]
+    for bit in range(8):
+        lines.append(f"xl_q{bit} q{bit}_load q{bit} vdrv 0 sg13g2_buf_1")
+        lines.append(f"xcq{bit} q{bit} 0 cparasitic c=10f")
+    return "\n".join(lines) + "\n"
+
+
+def macro_instance():
+    """The macro xm on the pins of macro_pins, as continued deck lines."""
+    inputs = " ".join(pin.lower() for pin in ["CLK"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(8)] + ["WE"])
+    outputs = " ".join(f"q{bit}" for bit in range(8))
+    return [f"xm {inputs}", f"+ {outputs} hold assist0 assist1", "+ " + " ".join(["test_lo"] * len(TEST_SIDE)), "+ vdd 0 ilistor"]
+
+
+def cell_node(instance, column, row, node):
+    """A cell's node inside a macro, as the extracted slice names it.
+
+    signoff renames a cell's node for an extracted slice only where the slice is
+    placed at the top of the deck, so the whole-macro decks name the slice's
+    extracted nets (xc3_q) themselves.
+    """
+    return f"{instance}.xcol{column}.xc{row}_{node}"
+
+
+def array_state(instance, state):
+    """.ic lines for all 256 cells of a macro, from state(column, row) giving 1 or 0."""
     lines = []
     for column in range(16):
-        lines += cell_ic(f"xm.xcol{column}", [state(column, row) for row in ROWS])
+        for row in ROWS:
+            bit = state(column, row)
+            if bit not in (0, 1):
+                raise ValueError(f"cell ({column}, {row}) of {instance} has state {bit!r}, not 0 or 1")
+            q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
+            lines.append(f".ic v({cell_node(instance, column, row, 'q')})={q} v({cell_node(instance, column, row, 'qb')})={qb}")
     return lines
 
 
-def macro_pattern(writes=32, holds=3, reads=32):
-    total = writes + holds + reads
-    end = edge(total) + 10
-    assist = {"ASSIST0": 1, "ASSIST1": 0}
+def state_saves(instance):
+    """.save lines for the nodes that the state checks read: the pulse generator's RUN and every cell's Q."""
+    nodes = [f"v({instance}.{RUN})"] + [f"v({cell_node(instance, column, row, 'q')})" for column in range(16) for row in ROWS]
+    return [".save " + " ".join(nodes[start:start + 6]) for start in range(0, len(nodes), 6)]
+
+
+def state_checks(name, instance, state, index):
+    """Control lines that add to name each cell whose Q at vector index is on the wrong side of half."""
+    lines = []
+    for column in range(16):
+        for row in ROWS:
+            bit = state(column, row)
+            if bit not in (0, 1):
+                raise ValueError(f"cell ({column}, {row}) of {instance} has state {bit!r}, not 0 or 1")
+            test = "lt" if bit else "gt"
+            lines.append(f"let {name} = {name} + (v({cell_node(instance, column, row, 'q')})[{index}] {test} half)")
+    return lines
+
+
+def start_checks(instances):
+    """Control lines that count start_errors: RUN not low, or a cell off its .ic, at the first point.
+
+    A failed operating point falls back to a transient one that drops the initial
+    conditions without an error, so every bench that starts from .ic checks its start.
+    """
+    lines = ["let start_errors = 0"]
+    for instance, state in instances:
+        lines.append(f"let start_errors = start_errors + (v({instance}.{RUN})[0] gt half)")
+        lines += state_checks("start_errors", instance, state, 0)
+    return lines
+
+
+def read_checks(reads):
+    """Control lines that count read_errors from (access index, name, expected byte), sampling Q just before the next edge."""
+    lines = ["let read_errors = 0"]
+    for index, name, data in reads:
+        if not 0 <= data <= 0xFF:
+            raise ValueError(f"read {name} expects {data!r}, which is not a byte")
+        when = edge(index) + PERIOD - 1
+        for bit in range(8):
+            lines.append(f"meas tran {name}_{bit} find v(q{bit}) at={when:g}n")
+            test = "lt" if (data >> bit) & 1 else "gt"
+            lines.append(f"let read_errors = read_errors + ({name}_{bit} {test} half)")
+    return lines
+
+
+def progress(bench, end, marks, step):
+    """The transient in parts, with a line between them that a long run's log shows."""
+    lines = [f"stop when time > {marks[0]:g}n", f"tran 0.5n {end:g}n 0 {step}"]
+    for index, mark in enumerate(marks):
+        lines += [f'echo "progress: {bench} at {mark:g} ns of {end:g} ns"', "delete all"]
+        if index + 1 < len(marks):
+            lines.append(f"stop when time > {marks[index + 1]:g}n")
+        lines.append("resume")
+    return lines
+
+
+def access_inputs(accesses):
+    """Pin levels for accesses (edge index, kind, address, data), each set at the clock's fall before its edge."""
     inputs = {pin: [(0.0, 0)] for pin in PINS_IN}
-    inputs["CLK"] = clock(total, end)
-    inputs["HOLD"] = [(0.0, 1), (edge(0) - 5, 0), (edge(writes - 1) + 25, 1), (edge(writes + holds) - 5, 0)]
-    for pin, bit in assist.items():
-        inputs[pin] = [(0.0, bit)]
-    accesses = [(index, index, 1) for index in range(writes)] + [(writes + holds + index, index, 0) for index in range(reads)]
-    for index, address, write in accesses:
+    inputs["ASSIST0"] = [(0.0, 1)]
+    for index, kind, address, data in accesses:
+        if kind not in ("read", "write") or address not in WORDS:
+            raise ValueError(f"access {index} is {kind!r} at {address!r}")
         change = edge(index) - PERIOD / 2
         for bit in range(5):
             inputs[f"A{bit}"].append((change, (address >> bit) & 1))
-        inputs["WE"].append((change, write))
-        if write:
+        inputs["WE"].append((change, int(kind == "write")))
+        if kind == "write":
             for bit in range(8):
-                inputs[f"D{bit}"].append((change, (word_data(address) >> bit) & 1))
+                inputs[f"D{bit}"].append((change, (data >> bit) & 1))
+    return inputs
+
+
+def contents_state(contents):
+    """state(column, row) of the array that holds a byte a word."""
+    return lambda column, row: (contents[2 * row + (column & 1)] >> (column >> 1)) & 1
+
+
+def macro_deck(title, notes, bench, supply, saves, analysis, prints):
+    """A short whole-macro deck around its generated stimulus, state and checks."""
+    lines = [title, NOTICE, *notes, "", ".include ../spice/ilistor.sp", ".include include/macro_pins.inc",
+             f".include include/{bench}_stimulus.inc", f".include include/{bench}_state.inc", "", *SOLVER, "",
+             "* supplies", "* The pin drivers have their own supply, so the macro's energy is taken alone.",
+             f"vdd vdd 0 {supply}", f"vdrv vdrv 0 {supply}", "", "* macro", *macro_instance(), "",
+             ".control", "* The state file saves RUN and the cells.", "save " + " ".join(saves),
+             *analysis, f".include include/{bench}_checks.inc", *prints, "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stimulus(bench, inputs):
+    return "\n".join([generated(f"Stimulus of {bench}"), "", *drive(inputs)]) + "\n"
+
+
+def state_file(bench, what, instances):
+    lines = [generated(f"Start state of {bench}"), "", f"* {what}"]
+    for instance, state in instances:
+        lines += array_state(instance, state)
+    lines += ["", "* nodes of the start and end checks"]
+    for instance, _ in instances:
+        lines += state_saves(instance)
+    return "\n".join(lines) + "\n"
+
+
+def macro_pattern(writes=32, holds=3, reads=32):
+    bench = "macro_pattern"
+    total = writes + holds + reads
+    end = edge(total) + 10
+    accesses = [(index, "write", index, word_data(index)) for index in range(writes)]
+    accesses += [(writes + holds + index, "read", index, None) for index in range(reads)]
+    inputs = access_inputs(accesses)
+    inputs["CLK"] = clock(total, end)
+    inputs["HOLD"] = [(0.0, 1), (edge(0) - 5, 0), (edge(writes - 1) + 25, 1), (edge(writes + holds) - 5, 0)]
+
+    # cells start at the opposite of the data written over them
+    written = [word_data(address) for address in WORDS]
+    start = contents_state([~data & 0xFF for data in written])
+    final = contents_state([data if address < writes else ~data & 0xFF for address, data in enumerate(written)])
 
     # supply: access level, 0.6 V only while HOLD is high
     down, up = edge(writes - 1) + 30, edge(writes + holds) - 20
     supply = f"pwl(0 {{vdd}} {down:g}n {{vdd}} {down + 10:g}n 0.6 {up - 10:g}n 0.6 {up:g}n {{vdd}})"
-    lines = macro_header(f"* macro_pattern: {writes} writes, hold at 0.6 V, {reads} reads", supply)
-    lines += ["* stimulus"] + drive(inputs) + [""]
 
-    # cells start at the opposite of the data written over them
-    start, expected = {}, {}
-    for address in range(32):
-        for bit in range(8):
-            data = (word_data(address) >> bit) & 1
-            start[cell_of(address, bit)] = 1 - data
-            # a cell that this pattern does not write keeps its start state
-            expected[cell_of(address, bit)] = data if address < writes else 1 - data
-    lines += ["* every cell starts at the opposite of its data"] + array_ic(lambda column, row: start[(column, row)])
-
-    saves = ["vdd", "vdd#branch", "clk"] + [f"q{bit}" for bit in range(8)]
-    saves += [f"xm.xcol{column}.xc{row}.q" for column in range(16) for row in ROWS]
-    lines += ["", "* analysis", ".control"]
-    lines += [f"save {' '.join(saves[start:start + 8])}" for start in range(0, len(saves), 8)]
-    lines += [f"tran 0.5n {end:g}n", "let half = vdd[0]/2", "let last = length(time) - 1", ""]
-
-    # read data, sampled just before the next edge
-    lines += ["* read data against the written data", "let read_errors = 0"]
-    for index, address, write in accesses:
-        if write:
-            continue
-        when = edge(index) + PERIOD - 1
-        for bit in range(8):
-            lines.append(f"meas tran r{address}_{bit} find v(q{bit}) at={when:g}n")
-            test = "lt" if (word_data(address) >> bit) & 1 else "gt"
-            lines.append(f"let read_errors = read_errors + (r{address}_{bit} {test} half)")
-    lines += ["", "* every cell against its data at the end", "let cell_errors = 0"]
-    for (column, row), bit in sorted(expected.items()):
-        test = "lt" if bit else "gt"
-        lines.append(f"let cell_errors = cell_errors + (v(xm.xcol{column}.xc{row}.q)[last] {test} half)")
-    lines += ["let errors = read_errors + cell_errors", "print read_errors cell_errors errors", ""]
+    checks = [generated(f"Checks of {bench}"), "", "let half = vdd[0]/2", "let last = length(time) - 1", ""]
+    checks += ["* start state at the first point"] + start_checks([("xm", start)]) + [""]
+    checks += ["* read data against the written data"]
+    checks += read_checks([(index, f"r{address}", word_data(address)) for index, _, address, _ in accesses[writes:]]) + [""]
+    checks += ["* every cell against its data at the end", "let cell_errors = 0"] + state_checks("cell_errors", "xm", final, "last")
+    checks += ["let errors = start_errors + read_errors + cell_errors", ""]
 
     # energy of the access cycles, hold interval left out
     first, hold_start, hold_end = edge(0) - PERIOD / 2, edge(writes), edge(writes + holds)
-    lines += [
-        "* energy per access over the 64 access cycles",
+    checks += [
+        "* energy per access over the access cycles",
         f"meas tran charge_write integ vdd#branch from={first:g}n to={hold_start:g}n",
         f"meas tran charge_read integ vdd#branch from={hold_end:g}n to={edge(total):g}n",
         f"let energy_pj = -vdd[0]*(charge_write + charge_read)/{writes + reads}*1e12",
-        "print energy_pj",
-        "rusage time",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
 
+    marks = [edge(writes // 2), edge(writes), edge(writes + holds + reads // 2)]
+    deck = macro_deck(f"* ilistor whole-macro pattern: {writes} writes, hold at 0.6 V, {reads} reads",
+                      ["* Every cell starts at the opposite of the data written over it."], bench, supply,
+                      ["vdd", "vdd#branch"] + [f"q{bit}" for bit in range(8)], progress(bench, end, marks, MAX_STEP),
+                      ["print start_errors", "print read_errors cell_errors errors", "print energy_pj"])
+    return {f"{bench}.sp": deck,
+            f"include/{bench}_stimulus.inc": stimulus(bench, inputs),
+            f"include/{bench}_state.inc": state_file(bench, "every cell at the opposite of its data", [("xm", start)]),
+            f"include/{bench}_checks.inc": "\n".join(checks) + "\n"}
 
 
 def read_access():
     """Six reads alternating between a word of 0s and a word of 1s, each on its worst background."""
+    bench = "read_access"
     reads = 6
     end = edge(reads) + 10
-    inputs = {pin: [(0.0, 0)] for pin in PINS_IN}
+    inputs = access_inputs([(index, "read", index & 1, None) for index in range(reads)])
     inputs["CLK"] = clock(reads, end)
     inputs["HOLD"] = [(0.0, 1), (edge(0) - 5, 0)]
-    inputs["ASSIST0"] = [(0.0, 1)]
-    for index in range(reads):
-        inputs["A0"].append((edge(index) - PERIOD / 2, index & 1))
-    lines = macro_header("* read_access: clock to latched data for a 0 and a 1, worst backgrounds", "{vdd}")
-    lines += ["* stimulus"] + drive(inputs) + [""]
 
     # word 0 (A0 low) holds 0s over 1s, word 1 (A0 high) holds 1s over 0s
     def state(column, row):
         odd = column & 1
         return odd if row == 0 else 1 - odd
 
-    lines += ["* row 0 against the opposite value in rows 1 to 15"] + array_ic(state)
-    saves = ["vdd", "clk"] + [f"q{bit}" for bit in range(8)]
-    lines += ["", "* analysis", ".control", "save " + " ".join(saves), f"tran 0.5n {end:g}n", "let half = vdd[0]/2", ""]
-
     # the first read sets Q from an unknown start, so the later five are timed
-    lines += ["* clock 50% to every output 50%, slowest of each read"]
+    checks = [generated(f"Checks of {bench}"), "", "let half = vdd[0]/2", ""]
+    checks += ["* start state at the first point"] + start_checks([("xm", state)]) + [""]
+    checks += ["* clock 50% to every output 50%, slowest of each read"]
     times = []
     for index in range(1, reads):
         edge_text = "rise" if index & 1 else "fall"
         for bit in range(8):
             name = f"t{index}_{bit}"
-            lines.append(f"meas tran {name} when v(q{bit})=half {edge_text}=1 td={edge(index):g}n")
+            checks.append(f"meas tran {name} when v(q{bit})=half {edge_text}=1 td={edge(index):g}n")
             times.append(name)
-    lines += extreme("t_last", times[:8], True)
-    lines += [f"let access1_ns = t_last*1e9 - {edge(1):g}"]
-    for index in range(2, reads):
-        lines += extreme("t_last", times[(index - 1) * 8:index * 8], True)
-        lines.append(f"let access{index}_ns = t_last*1e9 - {edge(index):g}")
-    lines += extreme("access_ns", [f"access{index}_ns" for index in range(1, reads)], True)
-    lines += ["print access_ns", "rusage time", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    for index in range(1, reads):
+        checks += extreme("t_last", times[(index - 1) * 8:index * 8], True)
+        checks.append(f"let access{index}_ns = t_last*1e9 - {edge(index):g}")
+    checks += extreme("access_ns", [f"access{index}_ns" for index in range(1, reads)], True)
+
+    deck = macro_deck("* ilistor read access: clock to latched data for a 0 and a 1, worst backgrounds",
+                      ["* Row 0 holds the opposite of rows 1 to 15 in every column."], bench, "{vdd}",
+                      ["vdd"] + [f"q{bit}" for bit in range(8)], [f"tran 0.5n {end:g}n 0 {MAX_STEP}"],
+                      ["print start_errors", "print access_ns"])
+    return {f"{bench}.sp": deck,
+            f"include/{bench}_stimulus.inc": stimulus(bench, inputs),
+            f"include/{bench}_state.inc": state_file(bench, "row 0 against the opposite value in rows 1 to 15", [("xm", state)]),
+            f"include/{bench}_checks.inc": "\n".join(checks) + "\n"}
 
 
 def standby():
     """Two macros in standby at the deck's supply, one holding all 0s and one all 1s."""
+    bench = "standby"
     end = 200
+    macros = [(f"xm{index}", lambda column, row, index=index: index) for index in (0, 1)]
+    lows = " ".join(["low"] * 15)
     lines = [
-        "* standby: macro current with HOLD asserted, array all 0 and all 1",
+        "* ilistor standby: macro current with HOLD asserted, array all 0 and all 1",
         NOTICE,
         "",
         ".include ../spice/ilistor.sp",
+        f".include include/{bench}_state.inc",
         "",
-        *LOOSE,
+        *SOLVER,
         "",
         "* supplies, one for each macro",
         "vdd0 vdd0 0 {vdd}",
@@ -257,22 +373,18 @@ def standby():
         "xtie_hi hold vdrv 0 sg13g2_tiehi",
         "xtie_lo low vdrv 0 sg13g2_tielo",
         "",
+        "* macros",
     ]
-    lows = " ".join(["low"] * 15)
     for index in (0, 1):
-        outs = " ".join(f"q{index}_{bit}" for bit in range(8))
-        lines.append(f"xm{index} {lows} {outs} hold low low low {lows[:-4]} vdd{index} 0 ilistor")
-    lines += [".nodeset v(xm0.xpulse.run)=0 v(xm1.xpulse.run)=0", ""]
-    for index in (0, 1):
-        lines += [f"* macro {index}, every cell at {index}"]
-        for column in range(16):
-            lines += cell_ic(f"xm{index}.xcol{column}", [index] * 16)
-    saves = ["vdd0#branch", "vdd1#branch", "vdrv"]
-    saves += [f"xm{index}.xcol{column}.xc{row}.q" for index in (0, 1) for column in range(16) for row in ROWS]
-    lines += ["", "* analysis", ".control"]
-    lines += [f"save {' '.join(saves[start:start + 8])}" for start in range(0, len(saves), 8)]
-    lines += [f"tran 1n {end}n", "let half = vdrv[0]/2", "let last = length(time) - 1", ""]
-    lines += [
+        outputs = " ".join(f"q{index}_{bit}" for bit in range(8))
+        lines += [f"xm{index} {lows}", f"+ {outputs} hold low low", f"+ {lows} vdd{index} 0 ilistor"]
+    lines += ["", ".control", "* The state file saves RUN and the cells.", "save vdd0#branch vdd1#branch vdrv",
+              f"tran 1n {end}n", f".include include/{bench}_checks.inc", "print start_errors", "print current0 current1 istandby_ua changed",
+              "rusage time", ".endc", ".end"]
+
+    checks = [generated(f"Checks of {bench}"), "", "let half = vdrv[0]/2", "let last = length(time) - 1", ""]
+    checks += ["* start state at the first point"] + start_checks(macros) + [""]
+    checks += [
         "* current over the last half, after the start has settled",
         f"meas tran i0 avg vdd0#branch from={end / 2:g}n to={end}n",
         f"meas tran i1 avg vdd1#branch from={end / 2:g}n to={end}n",
@@ -283,29 +395,124 @@ def standby():
         "* cells that left their state",
         "let changed = 0",
     ]
-    for index in (0, 1):
-        test = "lt" if index else "gt"
-        for column in range(16):
-            for row in ROWS:
-                lines.append(f"let changed = changed + (v(xm{index}.xcol{column}.xc{row}.q)[last] {test} half)")
-    lines += ["print current0 current1 istandby_ua changed", "rusage time", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    for instance, state in macros:
+        checks += state_checks("changed", instance, state, "last")
+    return {f"{bench}.sp": "\n".join(lines) + "\n",
+            f"include/{bench}_state.inc": state_file(bench, "macro xm0 all 0, macro xm1 all 1", macros),
+            f"include/{bench}_checks.inc": "\n".join(checks) + "\n"}
 
 
-DECKS = {"macro_pattern.sp": macro_pattern, "read_access.sp": read_access, "standby.sp": standby}
+# Random access sequence
+
+SEQUENCE_SEED = 20261222
+SEQUENCE_LENGTH = 24
+
+
+def model(start, accesses):
+    """Data returned by each read and the contents at the end, for a byte a word and accesses (kind, address, data)."""
+    if len(start) != len(WORDS) or any(not 0 <= data <= 0xFF for data in start):
+        raise ValueError("the start holds a byte for each of the 32 words")
+    contents, reads = list(start), []
+    for kind, address, data in accesses:
+        if address not in WORDS:
+            raise ValueError(f"address {address!r} is not a word")
+        if kind == "write" and isinstance(data, int) and 0 <= data <= 0xFF:
+            contents[address] = data
+        elif kind == "read" and data is None:
+            reads.append(contents[address])
+        else:
+            raise ValueError(f"{kind!r} at {address} with data {data!r} is not an access")
+    return reads, contents
+
+
+def missing_cases(start, accesses):
+    """The cases of the random sequence that accesses leave out."""
+    reads, _ = model(start, accesses)
+    kinds = {(kind, address & 1) for kind, address, _ in accesses}
+    follows = {(first[0], second[0], second[1] ^ first[1]) for first, second in zip(accesses, accesses[1:])}
+    cases = {
+        "reads and writes in both columns of a pair": len(kinds) == 4,
+        "back-to-back writes to one word": ("write", "write", 0) in follows,
+        "a read right after a write to the same word": ("write", "read", 0) in follows,
+        "a write and then a read of the other word in its row": ("write", "read", 1) in follows,
+        "every read changes at least one bit of Q": all(old != new for old, new in zip(reads, reads[1:])),
+    }
+    return [case for case, held in cases.items() if not held]
+
+
+def draw_sequence(seed, count=SEQUENCE_LENGTH):
+    """Start contents and accesses, with the cases of missing_cases placed at random among random accesses."""
+    rng = random.Random(seed)
+    while True:
+        start = [rng.randrange(256) for _ in WORDS]
+        twice, row = rng.sample(WORDS, 2)
+        blocks = [[("write", twice), ("write", twice), ("read", twice)], [("write", row), ("read", row ^ 1)]]
+        while sum(map(len, blocks)) < count:
+            blocks.append([(rng.choice(("read", "write")), rng.randrange(32))])
+        rng.shuffle(blocks)
+        contents, accesses = list(start), []
+        for kind, address in (access for block in blocks for access in block):
+            data = None
+            if kind == "write":
+                data = rng.choice([value for value in range(256) if value != contents[address]])
+                contents[address] = data
+            accesses.append((kind, address, data))
+        if not missing_cases(start, accesses):
+            return start, accesses
+
+
+def random_sequence():
+    bench = "random_sequence"
+    start, accesses = draw_sequence(SEQUENCE_SEED)
+    reads, final = model(start, accesses)
+    count = len(accesses)
+    end = edge(count)
+    inputs = access_inputs([(index, kind, address, data) for index, (kind, address, data) in enumerate(accesses)])
+    inputs["CLK"] = clock(count, end)
+    inputs["HOLD"] = [(0.0, 1), (edge(0) - 5, 0)]
+
+    listing, expected = ["* access  edge (ns)  kind   word  data"], iter(reads)
+    for index, (kind, address, data) in enumerate(accesses):
+        shown = f"0x{data:02x}" if kind == "write" else f"0x{next(expected):02x} expected"
+        listing.append(f"* {index:6d}  {edge(index):9g}  {kind:5s}  {address:4d}  {shown}")
+
+    checks = [generated(f"Checks of {bench}"), "", "let half = vdd[0]/2", "let last = length(time) - 1", ""]
+    checks += ["* start state at the first point"] + start_checks([("xm", contents_state(start))]) + [""]
+    checks += ["* reads against the model's contents"]
+    read_indices = [index for index, (kind, _, _) in enumerate(accesses) if kind == "read"]
+    checks += read_checks([(index, f"read{index}", data) for index, data in zip(read_indices, reads)]) + [""]
+    checks += ["* every cell against the model at the end", "let cell_errors = 0"]
+    checks += state_checks("cell_errors", "xm", contents_state(final), "last")
+    checks += ["let random_errors = start_errors + read_errors + cell_errors"]
+
+    deck = macro_deck(f"* ilistor random access sequence: {count} reads and writes from seed {SEQUENCE_SEED}",
+                      ["* The array starts from random contents of the same seed."], bench, "{vdd}",
+                      ["vdd"] + [f"q{bit}" for bit in range(8)], [f"tran 0.5n {end:g}n 0 {MAX_STEP}"],
+                      ["print start_errors", "print read_errors cell_errors random_errors"])
+    return {f"{bench}.sp": deck,
+            f"include/{bench}_stimulus.inc": "\n".join([generated(f"Stimulus of {bench}"), "", *listing, "", *drive(inputs)]) + "\n",
+            f"include/{bench}_state.inc": state_file(bench, f"random contents from seed {SEQUENCE_SEED}", [("xm", contents_state(start))]),
+            f"include/{bench}_checks.inc": "\n".join(checks) + "\n"}
+
+
+def every_file():
+    files = {"include/macro_pins.inc": macro_pins()}
+    for writer in (macro_pattern, read_access, standby, random_sequence):
+        files |= writer()
+    return files
 
 
 def main(argv):
-    """Write every deck, or with --check only report the ones that differ."""
+    """Write every deck and include file, or with --check only report the ones that differ."""
     check = "--check" in argv
     stale = []
-    for name, make in DECKS.items():
+    for name, text in every_file().items():
         path = HERE / name
-        text = make()
         if check:
             if not path.exists() or path.read_text() != text:
                 stale.append(name)
             continue
+        path.parent.mkdir(exist_ok=True)
         path.write_text(text)
         print(f"wrote {path.relative_to(HERE.parent)}")
     if stale:

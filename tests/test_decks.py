@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import make_decks  # noqa: E402
+import pytest  # noqa: E402
 
 
 def test_committed_decks_match_writers():
@@ -54,3 +55,124 @@ def test_pattern_writes_both_values_into_every_column():
 def test_every_cell_is_one_bit_of_one_word():
     cells = {make_decks.cell_of(address, bit) for address in range(32) for bit in range(8)}
     assert len(cells) == 256
+
+
+def test_every_generated_file_names_its_writer():
+    for name, text in make_decks.every_file().items():
+        print(f"checking the head of {name}")
+        lines = text.split("\n")
+        if name.endswith(".sp"):
+            assert lines[0].startswith("* ilistor ")
+            assert lines[1] == make_decks.NOTICE
+        else:
+            assert lines[0].startswith("* ") and "benches/make_decks.py" in lines[0]
+
+
+def test_cell_ic_sets_q_and_qb_and_refuses_other_states():
+    assert make_decks.cell_ic("xc", [1, 0]) == [".ic v(xc.xc0.q)={vdd} v(xc.xc0.qb)=0", ".ic v(xc.xc1.q)=0 v(xc.xc1.qb)={vdd}"]
+    with pytest.raises(ValueError):
+        make_decks.cell_ic("xc", [1, 2])
+
+
+def test_array_state_sets_every_cell_of_the_extracted_slices():
+    lines = make_decks.array_state("xm", lambda column, row: int(column == 15 and row == 15))
+    assert len(lines) == 256
+    assert lines[0] == ".ic v(xm.xcol0.xc0_q)=0 v(xm.xcol0.xc0_qb)={vdd}"
+    assert lines[-1] == ".ic v(xm.xcol15.xc15_q)={vdd} v(xm.xcol15.xc15_qb)=0"
+    with pytest.raises(ValueError):
+        make_decks.array_state("xm", lambda column, row: -1)
+
+
+def test_state_checks_count_a_cell_on_the_wrong_side():
+    lines = make_decks.state_checks("misses", "xm", lambda column, row: int(column == 3 and row == 5), 0)
+    assert len(lines) == 256
+    assert "let misses = misses + (v(xm.xcol3.xc5_q)[0] lt half)" in lines
+    assert "let misses = misses + (v(xm.xcol3.xc4_q)[0] gt half)" in lines
+    with pytest.raises(ValueError):
+        make_decks.state_checks("misses", "xm", lambda column, row: 0.5, 0)
+
+
+def test_start_checks_cover_the_run_latch_and_every_cell_of_each_macro():
+    lines = make_decks.start_checks([("xm0", lambda column, row: 0), ("xm1", lambda column, row: 1)])
+    assert lines[0] == "let start_errors = 0"
+    assert "let start_errors = start_errors + (v(xm1.xpulse.run)[0] gt half)" in lines
+    assert len(lines) == 1 + 2 * (1 + 256)
+
+
+def test_read_checks_sample_q_before_the_next_edge():
+    lines = make_decks.read_checks([(2, "r7", 0x01)])
+    assert lines[1] == "meas tran r7_0 find v(q0) at=129n"
+    assert lines[2] == "let read_errors = read_errors + (r7_0 lt half)"
+    assert lines[4] == "let read_errors = read_errors + (r7_1 gt half)"
+    with pytest.raises(ValueError):
+        make_decks.read_checks([(2, "r7", 0x100)])
+
+
+def test_progress_stops_at_each_mark_and_resumes_to_the_end():
+    lines = make_decks.progress("bench", 100, [30, 60], "2n")
+    assert lines == [
+        "stop when time > 30n",
+        "tran 0.5n 100n 0 2n",
+        'echo "progress: bench at 30 ns of 100 ns"',
+        "delete all",
+        "stop when time > 60n",
+        "resume",
+        'echo "progress: bench at 60 ns of 100 ns"',
+        "delete all",
+        "resume",
+    ]
+
+
+def test_access_inputs_set_pins_at_the_fall_before_the_edge():
+    inputs = make_decks.access_inputs([(1, "write", 0b00011, 0x80)])
+    assert inputs["A0"][-1] == (30.0, 1) and inputs["A2"][-1] == (30.0, 0)
+    assert inputs["WE"][-1] == (30.0, 1)
+    assert inputs["D7"][-1] == (30.0, 1) and inputs["D6"][-1] == (30.0, 0)
+    for garbled in ((1, "erase", 3, None), (1, "read", 32, None)):
+        with pytest.raises(ValueError):
+            make_decks.access_inputs([garbled])
+
+
+def test_contents_state_maps_words_to_cells_as_the_pattern_does():
+    contents = [0] * 32
+    contents[7] = 0x04
+    state = make_decks.contents_state(contents)
+    assert (make_decks.cell_of(7, 2)) == (5, 3)
+    assert state(5, 3) == 1
+    assert sum(state(column, row) for column in range(16) for row in range(16)) == 1
+
+
+def test_model_reads_back_the_last_write():
+    start = list(range(32))
+    reads, final = make_decks.model(start, [("read", 3, None), ("write", 3, 0xAA), ("write", 3, 0x55), ("read", 3, None)])
+    assert reads == [3, 0x55]
+    assert final[3] == 0x55 and final[4] == 4
+
+
+def test_model_refuses_garbled_accesses():
+    start = [0] * 32
+    for garbled in (("read", 32, None), ("erase", 1, None), ("write", 1, None), ("write", 1, 0x100), ("read", 1, 5)):
+        with pytest.raises(ValueError):
+            make_decks.model(start, [garbled])
+    with pytest.raises(ValueError):
+        make_decks.model([0] * 31, [])
+
+
+def test_missing_cases_names_what_a_sequence_leaves_out():
+    start = [0] * 32
+    missing = make_decks.missing_cases(start, [("write", 2, 1), ("read", 2, None), ("read", 3, None)])
+    assert missing == [
+        "reads and writes in both columns of a pair",
+        "back-to-back writes to one word",
+        "a write and then a read of the other word in its row",
+    ]
+    full = [("write", 3, 9), ("read", 2, None), ("write", 2, 1), ("write", 2, 2), ("read", 2, None), ("read", 3, None)]
+    assert make_decks.missing_cases(start, full) == []
+
+
+def test_random_sequence_is_fixed_by_its_seed_and_holds_every_case():
+    start, accesses = make_decks.draw_sequence(make_decks.SEQUENCE_SEED)
+    assert (start, accesses) == make_decks.draw_sequence(make_decks.SEQUENCE_SEED)
+    assert len(accesses) == 24
+    assert make_decks.missing_cases(start, accesses) == []
+    print(f"{sum(kind == 'write' for kind, _, _ in accesses)} writes and {sum(kind == 'read' for kind, _, _ in accesses)} reads")
