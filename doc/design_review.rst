@@ -99,3 +99,62 @@ one was made.
        replica neighbour loses its state under its own swept rail less the
        neighbours' peak Q; the rows neighbour_flip_margin_mean and
        neighbour_flip_margin_spread hold it above zero at mean minus 4 sigma.
+
+Review of the first landed macro
+--------------------------------
+
+The first landed macro was reviewed as netlists and benches, with a few of
+its runs repeated. Each finding is covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 42
+
+   * - No.
+     - Severity
+     - Failing case and fix
+     - Covered by
+   * - L1
+     - serious
+     - The neighbour flip margin was 6 mV at mean minus 4 sigma at fs_hot,
+       and came from a replica cell's trip point. I2 was resized to raise its
+       trip point and double its gate area, the gate's PMOS widened, and WLB
+       is asserted on writes only.
+     - pair_write now finds each neighbour's flip level on its own devices
+       by a forced-rail DC sweep. The rows neighbour_flip_margin_mean and
+       neighbour_flip_margin_spread hold it above zero; the goal
+       neighbour_flip_margin_4sigma_30mv holds it at 30 mV and is pending at
+       18.6 mV (sf_cold, runs/2026-12-22-pair-write-mismatch.md).
+   * - L2
+     - serious
+     - The pulse generator's idle state rested on a loop through its own
+       chain. RUN now follows CLKG with no loop, and the node shunt and the
+       nodesets on the run latch are gone from every bench.
+     - Every stored-state bench counts cells and RUN away from their start
+       state in its error figure (pair_write_errors, half_select_errors,
+       read_access_start, standby_start, function rows, random_sequence).
+   * - L3
+     - serious
+     - Whole-macro runs stopped on 'timestep too small'. Removing the old
+       edge detector's slowly decaying node, or trapezoidal integration,
+       each let the failing run finish; the whole-macro decks also run KLU
+       at a pivot threshold of 0.01.
+     - pattern_0v65 prints a figure; random_sequence runs a seeded sequence
+       at tt and ss_cold; power_up ramps the supply at every corner.
+   * - L4
+     - serious
+     - Standby left no room for the test engine. I2's NMOS is short and I1's
+       pull-up long, since a longer NMOS leaks more on this kit.
+     - standby_current, 1.28 uA at ff_hot (runs/2026-12-22-cell-resize.md).
+   * - L5
+     - serious
+     - CI took 283 CPU-minutes. Every bench now runs trapezoidal
+       integration without the direct operating-point iteration, and the
+       whole-macro decks run KLU.
+     - The per-bench table of the clean-clone CI run under runs/.
+   * - L6
+     - moderate
+     - The latch pulse came from five fast stages and was thin at sf_cold
+       and ff_hot. It now ends on a branch of long stages.
+     - The rows lat_width and lat_peak on pair_write at every corner with
+       mismatch; wl_timing prints the width and peak.
