@@ -238,10 +238,17 @@ def contents_state(contents):
     return lambda column, row: (contents[2 * row + (column & 1)] >> (column >> 1)) & 1
 
 
-def macro_deck(title, notes, bench, supply, saves, analysis, prints):
+# The 64-access pattern stopped on 'timestep too small' under trapezoidal
+# integration, damped or not, at every corner of one clean-clone run, during a
+# write. It runs Gear integration, under which the first landing's pattern
+# passed at all five corners.
+PATTERN_SOLVER = SOLVER + ["* Gear integration for the long pattern", ".option method=gear"]
+
+
+def macro_deck(title, notes, bench, supply, saves, analysis, prints, solver=SOLVER):
     """A short whole-macro deck around its generated stimulus, state and checks."""
     lines = [title, NOTICE, *notes, "", ".include ../spice/ilistor.sp", ".include include/macro_pins.inc",
-             f".include include/{bench}_stimulus.inc", f".include include/{bench}_state.inc", "", *SOLVER, "",
+             f".include include/{bench}_stimulus.inc", f".include include/{bench}_state.inc", "", *solver, "",
              "* supplies", "* The pin drivers have their own supply, so the macro's energy is taken alone.",
              f"vdd vdd 0 {supply}", f"vdrv vdrv 0 {supply}", "", "* macro", *macro_instance(), "",
              ".control", "* The state file saves RUN and the cells.", "save " + " ".join(saves),
@@ -302,7 +309,7 @@ def macro_pattern(writes=32, holds=3, reads=32):
     deck = macro_deck(f"* ilistor whole-macro pattern: {writes} writes, hold at 0.6 V, {reads} reads",
                       ["* Every cell starts at the opposite of the data written over it."], bench, supply,
                       ["vdd", "vdd#branch"] + [f"q{bit}" for bit in range(8)], progress(bench, end, marks, MAX_STEP),
-                      ["print start_errors", "print read_errors cell_errors errors", "print energy_pj"])
+                      ["print start_errors", "print read_errors cell_errors errors", "print energy_pj"], PATTERN_SOLVER)
     return {f"{bench}.sp": deck,
             f"include/{bench}_stimulus.inc": stimulus(bench, inputs),
             f"include/{bench}_state.inc": state_file(bench, "every cell at the opposite of its data", [("xm", start)]),
