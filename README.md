@@ -53,7 +53,7 @@ run of the final commit was made in this session.
 | Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 210 mV mean, 0.026 spread (ff_hot, fs_hot) | met (schematic) | runs/2026-12-22-cell-resize.md |
 | Standby current, 0.6 V, ff_hot, HOLD | at most 2 uA | 1.286 uA (array all 0), without the March C- engine | met | runs/2026-12-22-ci-clean-clone.md |
 | Energy per access, 64 accesses, tt | at most 1 pJ | no figure from the final deck | not shown | |
-| Drawn slice: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match, 4.58 ns (ss_cold) | met (signoff run of signoff/slice.toml, SIGNOFF PASS) | doc/design_notes.rst |
+| Drawn slice: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match, 4.58 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-22-slice.md |
 | Neighbour flip margin, mean minus 4 sigma (project row) | above 0, aimed at 30 mV | 18.6 mV (sf_cold) | met above 0; 30 mV pending | runs/2026-12-22-pair-write-mismatch.md |
 | Read slack, mean minus 4 sigma (project row) | above 0 | 0.46 ns (sf_cold: 1.54 ns mean, 0.27 ns sigma) | met | runs/2026-12-22-pair-write-mismatch.md |
 | Half-selected columns on a write (project row) | 0 errors | 0 at every corner | met | runs/2026-12-22-ci-clean-clone.md |
