@@ -163,3 +163,15 @@ the flip, so no neighbour flipped even at 0.6 V. The DC sweep at first lost
 its operating point at ss_cold with the pulse generator's chain in the
 circuit. The timing path now has a supply of its own, which the sweep
 switches off, so its outputs sit at their idle levels.
+
+Whole-macro pattern stops on 'timestep too small'
+-------------------------------------------------
+
+After the cell resize, the new pulse generator and the extracted slice, the
+64-access pattern stops on 'timestep too small' during a write, at every
+corner under trapezoidal integration and at ss_cold and sf_cold under Gear
+integration (runs/2026-12-22-pattern-gear.md). The node that ngspice names
+is the first node of its list, inside the bench's CLK buffer, and says
+nothing of the cause. One pair_write sample at fs_hot stopped the same way
+during its write. The cause is not found yet, and the pattern's rows are
+pending.
