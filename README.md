@@ -44,9 +44,9 @@ run of the final commit was made in this session.
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|
-| Whole-macro pattern, tt and every corner | 0 errors | stopped on 'timestep too small' under trapezoidal integration; the deck now runs Gear integration, not yet through CI | not shown | runs/2026-12-22-ci-clean-clone.md |
+| Whole-macro pattern, tt and every corner | 0 errors | stops on 'timestep too small' during a write: every corner under trapezoidal integration, ss_cold and sf_cold under Gear | missed, pending | runs/2026-12-22-ci-clean-clone.md, runs/2026-12-22-pattern-gear.md |
 | Read access, clock to latched data, 0.75 V (extracted slice) | at most 20 ns | 11.48 ns (ss_cold) | met | runs/2026-12-22-ci-clean-clone.md |
-| Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.2 ns (ss_cold: 4.28 ns mean, 0.24 ns sigma) | met in the samples that finished | runs/2026-12-22-pair-write-mismatch.md |
+| Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.2 ns (ss_cold: 4.28 ns mean, 0.24 ns sigma) over the finished samples | pending: 4 of 150 runs lose their operating point or time step, which voids every pair_write row | runs/2026-12-22-pair-write-mismatch.md, runs/2026-12-22-ci-clean-clone.md |
 | Unaccessed cells flipped by a write | 0 | 0 in every sample | met | runs/2026-12-22-pair-write-mismatch.md |
 | Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 442 mean (ff_hot, 85 C), 0.098 spread (fs_hot, 0 C) | met (schematic) | runs/2026-12-22-cell-resize.md |
 | Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 199 mV mean, 0.042 spread (fs_hot) | met (schematic) | runs/2026-12-22-cell-resize.md |
