@@ -11,8 +11,7 @@ NOTICE = "* Written by benches/make_pair.py; edit that script, not this deck."
 
 WORD_LINES = "wl0 " + " ".join(["lo"] * 15) + " wlb0 " + " ".join(["hi"] * 15)
 
-# write edge, read edge and end of the run, ns
-WRITE_EDGE = 1.0
+# read edge and end of the run, ns (the write edge is at 1 ns)
 READ_EDGE = 41.0
 END = 60.0
 
