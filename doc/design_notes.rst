@@ -173,5 +173,8 @@ corner under trapezoidal integration and at ss_cold and sf_cold under Gear
 integration (runs/2026-12-22-pattern-gear.md). The node that ngspice names
 is the first node of its list, inside the bench's CLK buffer, and says
 nothing of the cause. One pair_write sample at fs_hot stopped the same way
-during its write. The cause is not found yet, and the pattern's rows are
-pending.
+during its write. The fs_hot sample (pair_write, sample 8 of the clean-clone run) stops at
+exactly 4.85511 ns under trapezoidal and under Gear integration, and with a
+0.7 ns step cap, so the stop is a point where Newton fails whatever the
+step, not a matter of the integration method. The cause is not found yet,
+and the pattern's rows are pending.
