@@ -44,7 +44,7 @@ run of the final commit was made in this session.
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|
-| Whole-macro pattern, tt and every corner | 0 errors | stops on 'timestep too small' during a write: every corner under trapezoidal integration, ss_cold and sf_cold under Gear | missed, pending | runs/2026-12-22-ci-clean-clone.md, runs/2026-12-22-pattern-gear.md |
+| Whole-macro pattern, tt and every corner | 0 errors | 0 at tt, fs_hot and ff_hot (0.75 V) under Gear; stops on 'timestep too small' during a write at ss_cold and sf_cold | tt met; every corner missed, pending | runs/2026-12-22-pattern-gear.md |
 | Read access, clock to latched data, 0.75 V (extracted slice) | at most 20 ns | 11.48 ns (ss_cold) | met | runs/2026-12-22-ci-clean-clone.md |
 | Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.2 ns (ss_cold: 4.28 ns mean, 0.24 ns sigma) over the finished samples | pending: 4 of 150 runs lose their operating point or time step, which voids every pair_write row | runs/2026-12-22-pair-write-mismatch.md, runs/2026-12-22-ci-clean-clone.md |
 | Unaccessed cells flipped by a write | 0 | 0 in every finished sample | pending with the other pair_write rows | runs/2026-12-22-pair-write-mismatch.md |
@@ -52,7 +52,7 @@ run of the final commit was made in this session.
 | Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 199 mV mean, 0.042 spread (fs_hot) | met (schematic) | runs/2026-12-22-cell-resize.md |
 | Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 210 mV mean, 0.026 spread (ff_hot, fs_hot) | met (schematic) | runs/2026-12-22-cell-resize.md |
 | Standby current, 0.6 V, ff_hot, HOLD | at most 2 uA | 1.286 uA (array all 0), without the March C- engine | met | runs/2026-12-22-ci-clean-clone.md |
-| Energy per access, 64 accesses, tt | at most 1 pJ | no figure from the final deck | not shown | |
+| Energy per access, 64 accesses, tt | at most 1 pJ | 0.701 pJ | met | runs/2026-12-22-pattern-gear.md |
 | Drawn slice: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match, 4.58 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-22-slice.md |
 | Neighbour flip margin, mean minus 4 sigma (project row) | above 0, aimed at 30 mV | 37.7 mV (sf_cold) over the finished samples of the clean-clone run | pending with the other pair_write rows | runs/2026-12-22-pair-write-mismatch.md |
 | Read slack, mean minus 4 sigma (project row) | above 0 | 0.46 ns (sf_cold: 1.54 ns mean, 0.27 ns sigma) over the finished samples | pending with the other pair_write rows | runs/2026-12-22-pair-write-mismatch.md |

@@ -8,7 +8,9 @@ slice), 0.75 V at every corner, nominal.
 |---|---|
 | sf_cold | stopped on 'timestep too small' at 54 ns, 244 errors counted |
 | ss_cold | stopped on 'timestep too small' at 578 ns, 136 errors counted |
-| tt, ff_hot, fs_hot | see the closing lines below, added when the runs ended |
+| tt | 0 errors, 0.701 pJ an access |
+| ff_hot (at 0.75 V) | 0 errors, 0.751 pJ |
+| fs_hot | 0 errors, 0.717 pJ |
 
 Under trapezoidal integration the clean-clone run of
 runs/2026-12-22-ci-clean-clone.md stopped at every corner, at tt at 574 ns,
