@@ -35,15 +35,18 @@ xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
 save vdd vdd#branch q0 q1 q2 q3 q4 q5 q6 q7
 stop when time > 650n
 tran 0.5n 2700n 0 2n
-echo "progress: macro_pattern at 650 ns of 2700 ns"
+let reached = floor(time[length(time) - 1]*1e9)
+echo "progress: macro_pattern at $&reached ns of 2700 ns"
 delete all
 stop when time > 1290n
 resume
-echo "progress: macro_pattern at 1290 ns of 2700 ns"
+let reached = floor(time[length(time) - 1]*1e9)
+echo "progress: macro_pattern at $&reached ns of 2700 ns"
 delete all
 stop when time > 2050n
 resume
-echo "progress: macro_pattern at 2050 ns of 2700 ns"
+let reached = floor(time[length(time) - 1]*1e9)
+echo "progress: macro_pattern at $&reached ns of 2700 ns"
 delete all
 resume
 .include include/macro_pattern_checks.inc

@@ -146,16 +146,22 @@ def cell_node(instance, column, row, node):
     return f"{instance}.xcol{column}.xc{row}_{node}"
 
 
-def array_state(instance, state):
-    """.ic lines for all 256 cells of a macro, from state(column, row) giving 1 or 0."""
-    lines = []
+def cell_states(instance, state):
+    """(column, row, bit) of all 256 cells of a macro, from state(column, row) giving 1 or 0."""
     for column in range(16):
         for row in ROWS:
             bit = state(column, row)
             if bit not in (0, 1):
                 raise ValueError(f"cell ({column}, {row}) of {instance} has state {bit!r}, not 0 or 1")
-            q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
-            lines.append(f".ic v({cell_node(instance, column, row, 'q')})={q} v({cell_node(instance, column, row, 'qb')})={qb}")
+            yield column, row, bit
+
+
+def array_state(instance, state):
+    """.ic lines for all 256 cells of a macro, from state(column, row) giving 1 or 0."""
+    lines = []
+    for column, row, bit in cell_states(instance, state):
+        q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
+        lines.append(f".ic v({cell_node(instance, column, row, 'q')})={q} v({cell_node(instance, column, row, 'qb')})={qb}")
     return lines
 
 
@@ -168,13 +174,9 @@ def state_saves(instance):
 def state_checks(name, instance, state, index):
     """Control lines that add to name each cell whose Q at vector index is on the wrong side of half."""
     lines = []
-    for column in range(16):
-        for row in ROWS:
-            bit = state(column, row)
-            if bit not in (0, 1):
-                raise ValueError(f"cell ({column}, {row}) of {instance} has state {bit!r}, not 0 or 1")
-            test = "lt" if bit else "gt"
-            lines.append(f"let {name} = {name} + (v({cell_node(instance, column, row, 'q')})[{index}] {test} half)")
+    for column, row, bit in cell_states(instance, state):
+        test = "lt" if bit else "gt"
+        lines.append(f"let {name} = {name} + (v({cell_node(instance, column, row, 'q')})[{index}] {test} half)")
     return lines
 
 
@@ -206,10 +208,15 @@ def read_checks(reads):
 
 
 def progress(bench, end, marks, step):
-    """The transient in parts, with a line between them that a long run's log shows."""
+    """The transient in parts, with a line between them that a long run's log shows.
+
+    Each line gives the time that the transient has reached, which stays put
+    once a run has stopped on an error.
+    """
     lines = [f"stop when time > {marks[0]:g}n", f"tran 0.5n {end:g}n 0 {step}"]
-    for index, mark in enumerate(marks):
-        lines += [f'echo "progress: {bench} at {mark:g} ns of {end:g} ns"', "delete all"]
+    for index in range(len(marks)):
+        lines += ["let reached = floor(time[length(time) - 1]*1e9)",
+                  f'echo "progress: {bench} at $&reached ns of {end:g} ns"', "delete all"]
         if index + 1 < len(marks):
             lines.append(f"stop when time > {marks[index + 1]:g}n")
         lines.append("resume")

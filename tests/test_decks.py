@@ -110,14 +110,18 @@ def test_read_checks_sample_q_before_the_next_edge():
 
 def test_progress_stops_at_each_mark_and_resumes_to_the_end():
     lines = make_decks.progress("bench", 100, [30, 60], "2n")
+    reached = "let reached = floor(time[length(time) - 1]*1e9)"
+    report = 'echo "progress: bench at $&reached ns of 100 ns"'
     assert lines == [
         "stop when time > 30n",
         "tran 0.5n 100n 0 2n",
-        'echo "progress: bench at 30 ns of 100 ns"',
+        reached,
+        report,
         "delete all",
         "stop when time > 60n",
         "resume",
-        'echo "progress: bench at 60 ns of 100 ns"',
+        reached,
+        report,
         "delete all",
         "resume",
     ]
