@@ -11,32 +11,51 @@ NOTICE = "* Written by benches/make_pair.py; edit that script, not this deck."
 
 WORD_LINES = "wl0 " + " ".join(["lo"] * 15) + " wlb0 " + " ".join(["hi"] * 15)
 
-# read edge and end of the run, ns (the write edge is at 1 ns)
-READ_EDGE = 41.0
-END = 60.0
+# bench clock, ns: a write edge at 1 ns and a read edge one period later
+# The clock stays high 18 ns, past the precharge's return at every corner,
+# and low 8 ns, which the chain's reset needs at ss_cold with room to spare.
+WRITE_EDGE = 1.0
+CLOCK_HIGH = 18.0
+PERIOD = 26.0
+READ_EDGE = WRITE_EDGE + PERIOD
+WE_FALL = WRITE_EDGE + CLOCK_HIGH + 3
+END = READ_EDGE + 17
 
-# forced-rail sweep after the transient: setup points, then the rail's range
-SWEEP_STEP = 0.008
-SWEEP_SETUP = 0.048
-RAIL_FROM = 0.2
-RAIL_TO = 0.5
+# time step cap, ns
+# At a 1 ns cap the write time was 90 ps and a neighbour's peak Q 13 mV away
+# from a reference run (Gear, reltol 1e-5, 10 ps cap); at 0.1 ns they are
+# within 15 ps and 1 mV, for 5% more CPU.
+STEP_CAP = 0.1
+
+# flip level, a DC sweep after the access: each held neighbour's Q is forced
+# from its held level towards the other in steps of Q_STEP volts, with its
+# column's drooping rail held at the extreme that the write reached
+Q_STEP = 0.005
+
+
+def pwl_edges(edges, start):
+    """PWL points of a 0-to-VDD signal from its start level and (ns, level) edges of 0.1 ns."""
+    level = "{vdd}" if start else "0"
+    points = [f"0 {level}"]
+    for time, value in edges:
+        points.append(f"{time:g}n {level}")
+        level = "{vdd}" if value else "0"
+        points.append(f"{time + 0.1:g}n {level}")
+    return " ".join(points)
+
 
 PAIR_WRITE_CIRCUIT = f"""\
 .param assist=1
 
-* supplies
-* The timing path has a supply of its own, so that the flip-level sweep after
-* the transient can switch it off. Its outputs then sit at their idle levels,
-* and the sweep's operating point has no long chain of gates to solve.
+* supply
 vdd vdd 0 {{vdd}}
-vtiming vtiming 0 {{vdd}}
 
-* clock of the 40 ns bench period, a write edge at 1 ns and a read edge at 41 ns
+* clock and write enable
 * Ideal sources feed kit buffers, so every line sees a real driver.
-vclk clk_in 0 pwl(0 0 1n 0 1.1n {{vdd}} 21n {{vdd}} 21.1n 0 41n 0 41.1n {{vdd}} 61n {{vdd}} 61.1n 0)
-vwe  we_in  0 pwl(0 {{vdd}} 30n {{vdd}} 30.1n 0)
-xbclk clkg clk_in vtiming 0 sg13g2_buf_4
-xbwe  wef  we_in  vtiming 0 sg13g2_buf_1
+vclk clk_in 0 pwl({pwl_edges([(WRITE_EDGE, 1), (WRITE_EDGE + CLOCK_HIGH, 0), (READ_EDGE, 1), (READ_EDGE + CLOCK_HIGH, 0)], 0)})
+vwe  we_in  0 pwl({pwl_edges([(WE_FALL, 0)], 1)})
+xbclk clkg clk_in vdd 0 sg13g2_buf_4
+xbwe  wef  we_in  vdd 0 sg13g2_buf_1
 
 * timing, and row 0 driven from the word-line window
 * The row decoder's own timing is covered by wl_timing. Here only the window's
@@ -44,7 +63,7 @@ xbwe  wef  we_in  vtiming 0 sg13g2_buf_1
 * asserted on writes only as in the decoder.
 xtie_hi hi vdd 0 sg13g2_tiehi
 xtie_lo lo vdd 0 sg13g2_tielo
-xpulse clkg wef preb wlen wcol lat vtiming 0 pulse_gen
+xpulse clkg wef preb wlen wcol lat vdd 0 pulse_gen
 xbwl  wl0  wlen vdd 0 sg13g2_buf_4
 xbwlb wlb0 wlen wef vdd 0 sg13g2_nand2_2
 xcwl  wl0  0 cparasitic c=16f
@@ -77,17 +96,17 @@ xbh {WORD_LINES} preb lo hi lo lo hi as0 as1 asb0 asb1 snb sob vdd 0 slice
 xc  {WORD_LINES} preb ws wsb hi hi lo as0 as1 asb0 asb1 snc soc vdd 0 slice
 xd  {WORD_LINES} preb ws wsb lo hi lo as0 as1 asb0 asb1 snd sod vdd 0 slice
 
-* rail forcing for the flip-level sweep
-* Each written column's rails hang on 1 POhm during the transient, which moves
-* them by under a femtoampere. The sweep after it drops the resistors to 1 Ohm,
-* so every neighbour is judged on its own devices and mismatch draw. The sweep
-* starts where only the held state is stable (VVDD at 0.25 V for a held 0,
-* VGND at 0.5 V for a held 1), so no guess can start a cell in the other state.
-vsweep sweep 0 0
-bhold0_vvdd hold0_vvdd 0 v = min({{vdd}}, 0.25 + {{vdd}}*v(sweep)/{SWEEP_SETUP})
-bhold0_vgnd hold0_vgnd 0 v = v(sweep) < {SWEEP_SETUP} ? 0 : {RAIL_FROM} + (v(sweep) - {SWEEP_SETUP})*{(RAIL_TO - RAIL_FROM) / (1 - SWEEP_SETUP):.6g}
-bhold1_vgnd hold1_vgnd 0 v = max(0, 0.5 - 0.5*v(sweep)/{SWEEP_SETUP})
-bhold1_vvdd hold1_vvdd 0 v = v(sweep) < {SWEEP_SETUP} ? {{vdd}} : {{vdd}} - {RAIL_FROM} - (v(sweep) - {SWEEP_SETUP})*{(RAIL_TO - RAIL_FROM) / (1 - SWEEP_SETUP):.6g}
+* forcing for the flip level, open during the access
+* After the access, each written column's drooping rail (VGND for a held 0,
+* VVDD for a held 1) is held at the extreme that the write reached, and each
+* held neighbour's Q is forced through a 0 V source. The source's current is
+* the cell's restoring current, which changes sign at the unstable point of
+* the cell: the Q level at which the neighbour loses its state, on its own
+* devices and mismatch draw. Forcing Q leaves one solution at every step,
+* where a sweep of the rails alone let Newton jump between the two states.
+vgforce gforce 0 0
+vqsweep q0sweep 0 0
+bqsweep1 q1sweep 0 v = {{vdd}} - v(q0sweep)
 """
 
 # Start states: (instance, states by row, comment)
@@ -116,12 +135,21 @@ def held_neighbours():
 
 
 def forcing():
-    """Rail forcing resistors of the written columns, open during the transient."""
+    """Rail and Q forcing of the written columns, open until the access is over."""
     lines = []
     for instance, value in WRITTEN.items():
-        held = 1 - value
-        for rail in ("vvdd", "vgnd"):
-            lines.append(f"rforce_{instance}_{rail} {instance}.{rail} hold{held}_{rail} 1e15")
+        rail = "vgnd" if value else "vvdd"
+        idle = "0" if value else "{vdd}"
+        lines += [
+            f"vhold_{instance} hold_{instance} 0 {idle}",
+            f"bforce_{instance} {instance}.{rail} 0 i = v(gforce)*(v({instance}.{rail}) - v(hold_{instance}))",
+        ]
+    for instance, row, old in held_neighbours():
+        label = f"{instance}{row}"
+        lines += [
+            f"rq_{label} q{old}sweep qf_{label} 1e15",
+            f"vq_{label} qf_{label} {instance}.xc{row}.q 0",
+        ]
     return lines
 
 
@@ -135,12 +163,18 @@ def pair_write():
         lines += [f"* {comment}"] + cell_ic(instance, states)
 
     # analysis
-    nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xpulse.run"]
+    nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xc.vgnd", "xd.vvdd", "xpulse.run"]
     for instance, states, _ in PAIR_WRITE_STATES:
         nodes += [f"{instance}.xc{row}.{node}" for row in ROWS for node in ("q", "qb")]
+    nodes += [f"vq_{instance}{row}#branch" for instance, row, _ in held_neighbours()]
     lines += ["", "* analysis", ".control"]
     lines += [f"save {' '.join(nodes[start:start + 8])}" for start in range(0, len(nodes), 8)]
-    lines += [f"tran 1n {END:g}n", "let half = v(vdd)[0]/2", "let last = length(time) - 1", ""]
+    lines += [
+        f"tran 1n {END:g}n 0 {STEP_CAP:g}n",
+        "let half = v(vdd)[0]/2",
+        "let last = length(time) - 1",
+        "",
+    ]
 
     # start state, since a failed operating point silently drops the .ic lines
     lines += ["* cells and pulse generator at their start state", "let start_errors = (v(xpulse.run)[0] gt half)"]
@@ -193,8 +227,6 @@ def pair_write():
     lines += extreme("margin", margins, False)
     lines += [
         "let neighbour_margin_mv = 1000*margin",
-        f"meas tran peak_vgnd max v(xa.vgnd) {window}",
-        f"meas tran low_vvdd min v(xb.vvdd) {window}",
         "print neighbour_margin_mv",
         "",
     ]
@@ -232,32 +264,33 @@ def pair_write():
         lines.append(f"let write_errors = write_errors + (v({instance}.xc0.q)[last] {test} half)")
     lines += ["print flips write_errors", ""]
 
-    # flip level of every held neighbour on its own devices, rails forced
+    # flip level of every held neighbour on its own devices
     lines += [
-        "* flip level of each neighbour: its Q at the last sweep step before its I2 switches",
-        "alter vtiming dc=0",
-        "* A neighbour's flip is a jump between sweep points, which takes more",
-        "* Newton steps than the default 50 on this kit's model.",
-        "option itl2=400",
-        *[f"alter {line.split()[0]} 1" for line in forcing()],
-        f"dc vsweep 0 1 {SWEEP_STEP:g}",
-        "let half_dc = 0.5*v(vdd)",
+        "* flip level of each neighbour: the Q at which its restoring current changes sign",
+        "* with its column's drooping rail held at the write's extreme",
+    ]
+    for instance, value in WRITTEN.items():
+        rail, extreme_of = ("vgnd", "max") if value else ("vvdd", "min")
+        lines += [
+            f"meas tran droop_{instance} {extreme_of} v({instance}.{rail}) {window}",
+            f"alter vhold_{instance} dc = droop_{instance}",
+        ]
+    lines += ["alter vgforce dc = 1"]
+    lines += [f"alter rq_{instance}{row} 1" for instance, row, _ in held_neighbours()]
+    lines += [
+        "let vdd_v = v(vdd)[0]",
+        f"dc vqsweep 0 $&vdd_v {Q_STEP:g}",
     ]
     q_margins = []
     for instance, row, old in held_neighbours():
-        cell = f"{instance}.xc{row}"
         label = f"{instance}{row}"
-        edge = "fall" if old == 0 else "rise"
-        lines += [
-            f"meas dc switch_{label} when v({cell}.qb)=half_dc {edge}=1",
-            f"let kept_{label} = switch_{label} - {SWEEP_STEP:g}",
-            f"meas dc flip_{label} find v({cell}.q) at=kept_{label}",
-        ]
         if old == 0:
-            q_margins.append(f"(dc1.flip_{label} - tran1.peak_{label})")
+            lines.append(f"meas dc flip_{label} when i(vq_{label})=0 fall=last")
+            q_margins.append(f"(flip_{label} - tran1.peak_{label})")
         else:
-            q_margins.append(f"(tran1.peak_{label} - dc1.flip_{label})")
-    lines += ["setplot tran1"]
+            lines.append(f"meas dc sweep_{label} when i(vq_{label})=0 rise=last")
+            lines.append(f"let flip_{label} = tran1.vdd_v - sweep_{label}")
+            q_margins.append(f"(tran1.peak_{label} - flip_{label})")
     lines += extreme("q_margin", q_margins, False)
     lines += [
         "let neighbour_q_margin_mv = 1000*q_margin",

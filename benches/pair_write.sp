@@ -3,19 +3,15 @@
 
 .param assist=1
 
-* supplies
-* The timing path has a supply of its own, so that the flip-level sweep after
-* the transient can switch it off. Its outputs then sit at their idle levels,
-* and the sweep's operating point has no long chain of gates to solve.
+* supply
 vdd vdd 0 {vdd}
-vtiming vtiming 0 {vdd}
 
-* clock of the 40 ns bench period, a write edge at 1 ns and a read edge at 41 ns
+* clock and write enable
 * Ideal sources feed kit buffers, so every line sees a real driver.
-vclk clk_in 0 pwl(0 0 1n 0 1.1n {vdd} 21n {vdd} 21.1n 0 41n 0 41.1n {vdd} 61n {vdd} 61.1n 0)
-vwe  we_in  0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
-xbclk clkg clk_in vtiming 0 sg13g2_buf_4
-xbwe  wef  we_in  vtiming 0 sg13g2_buf_1
+vclk clk_in 0 pwl(0 0 1n 0 1.1n {vdd} 19n {vdd} 19.1n 0 27n 0 27.1n {vdd} 45n {vdd} 45.1n 0)
+vwe  we_in  0 pwl(0 {vdd} 22n {vdd} 22.1n 0)
+xbclk clkg clk_in vdd 0 sg13g2_buf_4
+xbwe  wef  we_in  vdd 0 sg13g2_buf_1
 
 * timing, and row 0 driven from the word-line window
 * The row decoder's own timing is covered by wl_timing. Here only the window's
@@ -23,7 +19,7 @@ xbwe  wef  we_in  vtiming 0 sg13g2_buf_1
 * asserted on writes only as in the decoder.
 xtie_hi hi vdd 0 sg13g2_tiehi
 xtie_lo lo vdd 0 sg13g2_tielo
-xpulse clkg wef preb wlen wcol lat vtiming 0 pulse_gen
+xpulse clkg wef preb wlen wcol lat vdd 0 pulse_gen
 xbwl  wl0  wlen vdd 0 sg13g2_buf_4
 xbwlb wlb0 wlen wef vdd 0 sg13g2_nand2_2
 xcwl  wl0  0 cparasitic c=16f
@@ -56,26 +52,90 @@ xbh wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi h
 xc  wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb ws wsb hi hi lo as0 as1 asb0 asb1 snc soc vdd 0 slice
 xd  wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb ws wsb lo hi lo as0 as1 asb0 asb1 snd sod vdd 0 slice
 
-* rail forcing for the flip-level sweep
-* Each written column's rails hang on 1 POhm during the transient, which moves
-* them by under a femtoampere. The sweep after it drops the resistors to 1 Ohm,
-* so every neighbour is judged on its own devices and mismatch draw. The sweep
-* starts where only the held state is stable (VVDD at 0.25 V for a held 0,
-* VGND at 0.5 V for a held 1), so no guess can start a cell in the other state.
-vsweep sweep 0 0
-bhold0_vvdd hold0_vvdd 0 v = min({vdd}, 0.25 + {vdd}*v(sweep)/0.048)
-bhold0_vgnd hold0_vgnd 0 v = v(sweep) < 0.048 ? 0 : 0.2 + (v(sweep) - 0.048)*0.315126
-bhold1_vgnd hold1_vgnd 0 v = max(0, 0.5 - 0.5*v(sweep)/0.048)
-bhold1_vvdd hold1_vvdd 0 v = v(sweep) < 0.048 ? {vdd} : {vdd} - 0.2 - (v(sweep) - 0.048)*0.315126
+* forcing for the flip level, open during the access
+* After the access, each written column's drooping rail (VGND for a held 0,
+* VVDD for a held 1) is held at the extreme that the write reached, and each
+* held neighbour's Q is forced through a 0 V source. The source's current is
+* the cell's restoring current, which changes sign at the unstable point of
+* the cell: the Q level at which the neighbour loses its state, on its own
+* devices and mismatch draw. Forcing Q leaves one solution at every step,
+* where a sweep of the rails alone let Newton jump between the two states.
+vgforce gforce 0 0
+vqsweep q0sweep 0 0
+bqsweep1 q1sweep 0 v = {vdd} - v(q0sweep)
 
-rforce_xa_vvdd xa.vvdd hold0_vvdd 1e15
-rforce_xa_vgnd xa.vgnd hold0_vgnd 1e15
-rforce_xb_vvdd xb.vvdd hold1_vvdd 1e15
-rforce_xb_vgnd xb.vgnd hold1_vgnd 1e15
-rforce_xc_vvdd xc.vvdd hold0_vvdd 1e15
-rforce_xc_vgnd xc.vgnd hold0_vgnd 1e15
-rforce_xd_vvdd xd.vvdd hold1_vvdd 1e15
-rforce_xd_vgnd xd.vgnd hold1_vgnd 1e15
+vhold_xa hold_xa 0 0
+bforce_xa xa.vgnd 0 i = v(gforce)*(v(xa.vgnd) - v(hold_xa))
+vhold_xb hold_xb 0 {vdd}
+bforce_xb xb.vvdd 0 i = v(gforce)*(v(xb.vvdd) - v(hold_xb))
+vhold_xc hold_xc 0 0
+bforce_xc xc.vgnd 0 i = v(gforce)*(v(xc.vgnd) - v(hold_xc))
+vhold_xd hold_xd 0 {vdd}
+bforce_xd xd.vvdd 0 i = v(gforce)*(v(xd.vvdd) - v(hold_xd))
+rq_xa1 q0sweep qf_xa1 1e15
+vq_xa1 qf_xa1 xa.xc1.q 0
+rq_xa2 q0sweep qf_xa2 1e15
+vq_xa2 qf_xa2 xa.xc2.q 0
+rq_xa3 q0sweep qf_xa3 1e15
+vq_xa3 qf_xa3 xa.xc3.q 0
+rq_xa4 q0sweep qf_xa4 1e15
+vq_xa4 qf_xa4 xa.xc4.q 0
+rq_xa5 q0sweep qf_xa5 1e15
+vq_xa5 qf_xa5 xa.xc5.q 0
+rq_xa6 q0sweep qf_xa6 1e15
+vq_xa6 qf_xa6 xa.xc6.q 0
+rq_xa7 q0sweep qf_xa7 1e15
+vq_xa7 qf_xa7 xa.xc7.q 0
+rq_xa8 q0sweep qf_xa8 1e15
+vq_xa8 qf_xa8 xa.xc8.q 0
+rq_xa9 q0sweep qf_xa9 1e15
+vq_xa9 qf_xa9 xa.xc9.q 0
+rq_xa10 q0sweep qf_xa10 1e15
+vq_xa10 qf_xa10 xa.xc10.q 0
+rq_xa11 q0sweep qf_xa11 1e15
+vq_xa11 qf_xa11 xa.xc11.q 0
+rq_xa12 q0sweep qf_xa12 1e15
+vq_xa12 qf_xa12 xa.xc12.q 0
+rq_xa13 q0sweep qf_xa13 1e15
+vq_xa13 qf_xa13 xa.xc13.q 0
+rq_xa14 q0sweep qf_xa14 1e15
+vq_xa14 qf_xa14 xa.xc14.q 0
+rq_xa15 q0sweep qf_xa15 1e15
+vq_xa15 qf_xa15 xa.xc15.q 0
+rq_xb1 q1sweep qf_xb1 1e15
+vq_xb1 qf_xb1 xb.xc1.q 0
+rq_xb2 q1sweep qf_xb2 1e15
+vq_xb2 qf_xb2 xb.xc2.q 0
+rq_xb3 q1sweep qf_xb3 1e15
+vq_xb3 qf_xb3 xb.xc3.q 0
+rq_xb4 q1sweep qf_xb4 1e15
+vq_xb4 qf_xb4 xb.xc4.q 0
+rq_xb5 q1sweep qf_xb5 1e15
+vq_xb5 qf_xb5 xb.xc5.q 0
+rq_xb6 q1sweep qf_xb6 1e15
+vq_xb6 qf_xb6 xb.xc6.q 0
+rq_xb7 q1sweep qf_xb7 1e15
+vq_xb7 qf_xb7 xb.xc7.q 0
+rq_xb8 q1sweep qf_xb8 1e15
+vq_xb8 qf_xb8 xb.xc8.q 0
+rq_xb9 q1sweep qf_xb9 1e15
+vq_xb9 qf_xb9 xb.xc9.q 0
+rq_xb10 q1sweep qf_xb10 1e15
+vq_xb10 qf_xb10 xb.xc10.q 0
+rq_xb11 q1sweep qf_xb11 1e15
+vq_xb11 qf_xb11 xb.xc11.q 0
+rq_xb12 q1sweep qf_xb12 1e15
+vq_xb12 qf_xb12 xb.xc12.q 0
+rq_xb13 q1sweep qf_xb13 1e15
+vq_xb13 qf_xb13 xb.xc13.q 0
+rq_xb14 q1sweep qf_xb14 1e15
+vq_xb14 qf_xb14 xb.xc14.q 0
+rq_xb15 q1sweep qf_xb15 1e15
+vq_xb15 qf_xb15 xb.xc15.q 0
+rq_xc1 q0sweep qf_xc1 1e15
+vq_xc1 qf_xc1 xc.xc1.q 0
+rq_xd1 q1sweep qf_xd1 1e15
+vq_xd1 qf_xd1 xd.xc1.q 0
 
 * start states
 * written column, 1 over 0, every neighbour at 0
@@ -183,32 +243,37 @@ rforce_xd_vgnd xd.vgnd hold1_vgnd 1e15
 
 * analysis
 .control
-save vdd wl0 lat soa sob xa.vgnd xb.vvdd xpulse.run
-save xa.xc0.q xa.xc0.qb xa.xc1.q xa.xc1.qb xa.xc2.q xa.xc2.qb xa.xc3.q xa.xc3.qb
-save xa.xc4.q xa.xc4.qb xa.xc5.q xa.xc5.qb xa.xc6.q xa.xc6.qb xa.xc7.q xa.xc7.qb
-save xa.xc8.q xa.xc8.qb xa.xc9.q xa.xc9.qb xa.xc10.q xa.xc10.qb xa.xc11.q xa.xc11.qb
-save xa.xc12.q xa.xc12.qb xa.xc13.q xa.xc13.qb xa.xc14.q xa.xc14.qb xa.xc15.q xa.xc15.qb
-save xah.xc0.q xah.xc0.qb xah.xc1.q xah.xc1.qb xah.xc2.q xah.xc2.qb xah.xc3.q xah.xc3.qb
-save xah.xc4.q xah.xc4.qb xah.xc5.q xah.xc5.qb xah.xc6.q xah.xc6.qb xah.xc7.q xah.xc7.qb
-save xah.xc8.q xah.xc8.qb xah.xc9.q xah.xc9.qb xah.xc10.q xah.xc10.qb xah.xc11.q xah.xc11.qb
-save xah.xc12.q xah.xc12.qb xah.xc13.q xah.xc13.qb xah.xc14.q xah.xc14.qb xah.xc15.q xah.xc15.qb
-save xb.xc0.q xb.xc0.qb xb.xc1.q xb.xc1.qb xb.xc2.q xb.xc2.qb xb.xc3.q xb.xc3.qb
-save xb.xc4.q xb.xc4.qb xb.xc5.q xb.xc5.qb xb.xc6.q xb.xc6.qb xb.xc7.q xb.xc7.qb
-save xb.xc8.q xb.xc8.qb xb.xc9.q xb.xc9.qb xb.xc10.q xb.xc10.qb xb.xc11.q xb.xc11.qb
-save xb.xc12.q xb.xc12.qb xb.xc13.q xb.xc13.qb xb.xc14.q xb.xc14.qb xb.xc15.q xb.xc15.qb
-save xbh.xc0.q xbh.xc0.qb xbh.xc1.q xbh.xc1.qb xbh.xc2.q xbh.xc2.qb xbh.xc3.q xbh.xc3.qb
-save xbh.xc4.q xbh.xc4.qb xbh.xc5.q xbh.xc5.qb xbh.xc6.q xbh.xc6.qb xbh.xc7.q xbh.xc7.qb
-save xbh.xc8.q xbh.xc8.qb xbh.xc9.q xbh.xc9.qb xbh.xc10.q xbh.xc10.qb xbh.xc11.q xbh.xc11.qb
-save xbh.xc12.q xbh.xc12.qb xbh.xc13.q xbh.xc13.qb xbh.xc14.q xbh.xc14.qb xbh.xc15.q xbh.xc15.qb
-save xc.xc0.q xc.xc0.qb xc.xc1.q xc.xc1.qb xc.xc2.q xc.xc2.qb xc.xc3.q xc.xc3.qb
-save xc.xc4.q xc.xc4.qb xc.xc5.q xc.xc5.qb xc.xc6.q xc.xc6.qb xc.xc7.q xc.xc7.qb
-save xc.xc8.q xc.xc8.qb xc.xc9.q xc.xc9.qb xc.xc10.q xc.xc10.qb xc.xc11.q xc.xc11.qb
-save xc.xc12.q xc.xc12.qb xc.xc13.q xc.xc13.qb xc.xc14.q xc.xc14.qb xc.xc15.q xc.xc15.qb
-save xd.xc0.q xd.xc0.qb xd.xc1.q xd.xc1.qb xd.xc2.q xd.xc2.qb xd.xc3.q xd.xc3.qb
-save xd.xc4.q xd.xc4.qb xd.xc5.q xd.xc5.qb xd.xc6.q xd.xc6.qb xd.xc7.q xd.xc7.qb
-save xd.xc8.q xd.xc8.qb xd.xc9.q xd.xc9.qb xd.xc10.q xd.xc10.qb xd.xc11.q xd.xc11.qb
-save xd.xc12.q xd.xc12.qb xd.xc13.q xd.xc13.qb xd.xc14.q xd.xc14.qb xd.xc15.q xd.xc15.qb
-tran 1n 60n
+save vdd wl0 lat soa sob xa.vgnd xb.vvdd xc.vgnd
+save xd.vvdd xpulse.run xa.xc0.q xa.xc0.qb xa.xc1.q xa.xc1.qb xa.xc2.q xa.xc2.qb
+save xa.xc3.q xa.xc3.qb xa.xc4.q xa.xc4.qb xa.xc5.q xa.xc5.qb xa.xc6.q xa.xc6.qb
+save xa.xc7.q xa.xc7.qb xa.xc8.q xa.xc8.qb xa.xc9.q xa.xc9.qb xa.xc10.q xa.xc10.qb
+save xa.xc11.q xa.xc11.qb xa.xc12.q xa.xc12.qb xa.xc13.q xa.xc13.qb xa.xc14.q xa.xc14.qb
+save xa.xc15.q xa.xc15.qb xah.xc0.q xah.xc0.qb xah.xc1.q xah.xc1.qb xah.xc2.q xah.xc2.qb
+save xah.xc3.q xah.xc3.qb xah.xc4.q xah.xc4.qb xah.xc5.q xah.xc5.qb xah.xc6.q xah.xc6.qb
+save xah.xc7.q xah.xc7.qb xah.xc8.q xah.xc8.qb xah.xc9.q xah.xc9.qb xah.xc10.q xah.xc10.qb
+save xah.xc11.q xah.xc11.qb xah.xc12.q xah.xc12.qb xah.xc13.q xah.xc13.qb xah.xc14.q xah.xc14.qb
+save xah.xc15.q xah.xc15.qb xb.xc0.q xb.xc0.qb xb.xc1.q xb.xc1.qb xb.xc2.q xb.xc2.qb
+save xb.xc3.q xb.xc3.qb xb.xc4.q xb.xc4.qb xb.xc5.q xb.xc5.qb xb.xc6.q xb.xc6.qb
+save xb.xc7.q xb.xc7.qb xb.xc8.q xb.xc8.qb xb.xc9.q xb.xc9.qb xb.xc10.q xb.xc10.qb
+save xb.xc11.q xb.xc11.qb xb.xc12.q xb.xc12.qb xb.xc13.q xb.xc13.qb xb.xc14.q xb.xc14.qb
+save xb.xc15.q xb.xc15.qb xbh.xc0.q xbh.xc0.qb xbh.xc1.q xbh.xc1.qb xbh.xc2.q xbh.xc2.qb
+save xbh.xc3.q xbh.xc3.qb xbh.xc4.q xbh.xc4.qb xbh.xc5.q xbh.xc5.qb xbh.xc6.q xbh.xc6.qb
+save xbh.xc7.q xbh.xc7.qb xbh.xc8.q xbh.xc8.qb xbh.xc9.q xbh.xc9.qb xbh.xc10.q xbh.xc10.qb
+save xbh.xc11.q xbh.xc11.qb xbh.xc12.q xbh.xc12.qb xbh.xc13.q xbh.xc13.qb xbh.xc14.q xbh.xc14.qb
+save xbh.xc15.q xbh.xc15.qb xc.xc0.q xc.xc0.qb xc.xc1.q xc.xc1.qb xc.xc2.q xc.xc2.qb
+save xc.xc3.q xc.xc3.qb xc.xc4.q xc.xc4.qb xc.xc5.q xc.xc5.qb xc.xc6.q xc.xc6.qb
+save xc.xc7.q xc.xc7.qb xc.xc8.q xc.xc8.qb xc.xc9.q xc.xc9.qb xc.xc10.q xc.xc10.qb
+save xc.xc11.q xc.xc11.qb xc.xc12.q xc.xc12.qb xc.xc13.q xc.xc13.qb xc.xc14.q xc.xc14.qb
+save xc.xc15.q xc.xc15.qb xd.xc0.q xd.xc0.qb xd.xc1.q xd.xc1.qb xd.xc2.q xd.xc2.qb
+save xd.xc3.q xd.xc3.qb xd.xc4.q xd.xc4.qb xd.xc5.q xd.xc5.qb xd.xc6.q xd.xc6.qb
+save xd.xc7.q xd.xc7.qb xd.xc8.q xd.xc8.qb xd.xc9.q xd.xc9.qb xd.xc10.q xd.xc10.qb
+save xd.xc11.q xd.xc11.qb xd.xc12.q xd.xc12.qb xd.xc13.q xd.xc13.qb xd.xc14.q xd.xc14.qb
+save xd.xc15.q xd.xc15.qb vq_xa1#branch vq_xa2#branch vq_xa3#branch vq_xa4#branch vq_xa5#branch vq_xa6#branch
+save vq_xa7#branch vq_xa8#branch vq_xa9#branch vq_xa10#branch vq_xa11#branch vq_xa12#branch vq_xa13#branch vq_xa14#branch
+save vq_xa15#branch vq_xb1#branch vq_xb2#branch vq_xb3#branch vq_xb4#branch vq_xb5#branch vq_xb6#branch vq_xb7#branch
+save vq_xb8#branch vq_xb9#branch vq_xb10#branch vq_xb11#branch vq_xb12#branch vq_xb13#branch vq_xb14#branch vq_xb15#branch
+save vq_xc1#branch vq_xd1#branch
+tran 1n 44n 0 0.1n
 let half = v(vdd)[0]/2
 let last = length(time) - 1
 
@@ -338,101 +403,101 @@ print write1_ns write0_ns write_ns write_slack_ns
 
 * neighbour margin during the write, V(QB) - V(Q) for a held 0 and the reverse for a held 1
 let diff = v(xa.xc1.qb) - v(xa.xc1.q)
-meas tran peak_xa1 max v(xa.xc1.q) from=0 to=40n
-meas tran margin_xa1 min diff from=0 to=40n
+meas tran peak_xa1 max v(xa.xc1.q) from=0 to=26n
+meas tran margin_xa1 min diff from=0 to=26n
 let diff = v(xa.xc2.qb) - v(xa.xc2.q)
-meas tran peak_xa2 max v(xa.xc2.q) from=0 to=40n
-meas tran margin_xa2 min diff from=0 to=40n
+meas tran peak_xa2 max v(xa.xc2.q) from=0 to=26n
+meas tran margin_xa2 min diff from=0 to=26n
 let diff = v(xa.xc3.qb) - v(xa.xc3.q)
-meas tran peak_xa3 max v(xa.xc3.q) from=0 to=40n
-meas tran margin_xa3 min diff from=0 to=40n
+meas tran peak_xa3 max v(xa.xc3.q) from=0 to=26n
+meas tran margin_xa3 min diff from=0 to=26n
 let diff = v(xa.xc4.qb) - v(xa.xc4.q)
-meas tran peak_xa4 max v(xa.xc4.q) from=0 to=40n
-meas tran margin_xa4 min diff from=0 to=40n
+meas tran peak_xa4 max v(xa.xc4.q) from=0 to=26n
+meas tran margin_xa4 min diff from=0 to=26n
 let diff = v(xa.xc5.qb) - v(xa.xc5.q)
-meas tran peak_xa5 max v(xa.xc5.q) from=0 to=40n
-meas tran margin_xa5 min diff from=0 to=40n
+meas tran peak_xa5 max v(xa.xc5.q) from=0 to=26n
+meas tran margin_xa5 min diff from=0 to=26n
 let diff = v(xa.xc6.qb) - v(xa.xc6.q)
-meas tran peak_xa6 max v(xa.xc6.q) from=0 to=40n
-meas tran margin_xa6 min diff from=0 to=40n
+meas tran peak_xa6 max v(xa.xc6.q) from=0 to=26n
+meas tran margin_xa6 min diff from=0 to=26n
 let diff = v(xa.xc7.qb) - v(xa.xc7.q)
-meas tran peak_xa7 max v(xa.xc7.q) from=0 to=40n
-meas tran margin_xa7 min diff from=0 to=40n
+meas tran peak_xa7 max v(xa.xc7.q) from=0 to=26n
+meas tran margin_xa7 min diff from=0 to=26n
 let diff = v(xa.xc8.qb) - v(xa.xc8.q)
-meas tran peak_xa8 max v(xa.xc8.q) from=0 to=40n
-meas tran margin_xa8 min diff from=0 to=40n
+meas tran peak_xa8 max v(xa.xc8.q) from=0 to=26n
+meas tran margin_xa8 min diff from=0 to=26n
 let diff = v(xa.xc9.qb) - v(xa.xc9.q)
-meas tran peak_xa9 max v(xa.xc9.q) from=0 to=40n
-meas tran margin_xa9 min diff from=0 to=40n
+meas tran peak_xa9 max v(xa.xc9.q) from=0 to=26n
+meas tran margin_xa9 min diff from=0 to=26n
 let diff = v(xa.xc10.qb) - v(xa.xc10.q)
-meas tran peak_xa10 max v(xa.xc10.q) from=0 to=40n
-meas tran margin_xa10 min diff from=0 to=40n
+meas tran peak_xa10 max v(xa.xc10.q) from=0 to=26n
+meas tran margin_xa10 min diff from=0 to=26n
 let diff = v(xa.xc11.qb) - v(xa.xc11.q)
-meas tran peak_xa11 max v(xa.xc11.q) from=0 to=40n
-meas tran margin_xa11 min diff from=0 to=40n
+meas tran peak_xa11 max v(xa.xc11.q) from=0 to=26n
+meas tran margin_xa11 min diff from=0 to=26n
 let diff = v(xa.xc12.qb) - v(xa.xc12.q)
-meas tran peak_xa12 max v(xa.xc12.q) from=0 to=40n
-meas tran margin_xa12 min diff from=0 to=40n
+meas tran peak_xa12 max v(xa.xc12.q) from=0 to=26n
+meas tran margin_xa12 min diff from=0 to=26n
 let diff = v(xa.xc13.qb) - v(xa.xc13.q)
-meas tran peak_xa13 max v(xa.xc13.q) from=0 to=40n
-meas tran margin_xa13 min diff from=0 to=40n
+meas tran peak_xa13 max v(xa.xc13.q) from=0 to=26n
+meas tran margin_xa13 min diff from=0 to=26n
 let diff = v(xa.xc14.qb) - v(xa.xc14.q)
-meas tran peak_xa14 max v(xa.xc14.q) from=0 to=40n
-meas tran margin_xa14 min diff from=0 to=40n
+meas tran peak_xa14 max v(xa.xc14.q) from=0 to=26n
+meas tran margin_xa14 min diff from=0 to=26n
 let diff = v(xa.xc15.qb) - v(xa.xc15.q)
-meas tran peak_xa15 max v(xa.xc15.q) from=0 to=40n
-meas tran margin_xa15 min diff from=0 to=40n
+meas tran peak_xa15 max v(xa.xc15.q) from=0 to=26n
+meas tran margin_xa15 min diff from=0 to=26n
 let diff = v(xb.xc1.q) - v(xb.xc1.qb)
-meas tran peak_xb1 min v(xb.xc1.q) from=0 to=40n
-meas tran margin_xb1 min diff from=0 to=40n
+meas tran peak_xb1 min v(xb.xc1.q) from=0 to=26n
+meas tran margin_xb1 min diff from=0 to=26n
 let diff = v(xb.xc2.q) - v(xb.xc2.qb)
-meas tran peak_xb2 min v(xb.xc2.q) from=0 to=40n
-meas tran margin_xb2 min diff from=0 to=40n
+meas tran peak_xb2 min v(xb.xc2.q) from=0 to=26n
+meas tran margin_xb2 min diff from=0 to=26n
 let diff = v(xb.xc3.q) - v(xb.xc3.qb)
-meas tran peak_xb3 min v(xb.xc3.q) from=0 to=40n
-meas tran margin_xb3 min diff from=0 to=40n
+meas tran peak_xb3 min v(xb.xc3.q) from=0 to=26n
+meas tran margin_xb3 min diff from=0 to=26n
 let diff = v(xb.xc4.q) - v(xb.xc4.qb)
-meas tran peak_xb4 min v(xb.xc4.q) from=0 to=40n
-meas tran margin_xb4 min diff from=0 to=40n
+meas tran peak_xb4 min v(xb.xc4.q) from=0 to=26n
+meas tran margin_xb4 min diff from=0 to=26n
 let diff = v(xb.xc5.q) - v(xb.xc5.qb)
-meas tran peak_xb5 min v(xb.xc5.q) from=0 to=40n
-meas tran margin_xb5 min diff from=0 to=40n
+meas tran peak_xb5 min v(xb.xc5.q) from=0 to=26n
+meas tran margin_xb5 min diff from=0 to=26n
 let diff = v(xb.xc6.q) - v(xb.xc6.qb)
-meas tran peak_xb6 min v(xb.xc6.q) from=0 to=40n
-meas tran margin_xb6 min diff from=0 to=40n
+meas tran peak_xb6 min v(xb.xc6.q) from=0 to=26n
+meas tran margin_xb6 min diff from=0 to=26n
 let diff = v(xb.xc7.q) - v(xb.xc7.qb)
-meas tran peak_xb7 min v(xb.xc7.q) from=0 to=40n
-meas tran margin_xb7 min diff from=0 to=40n
+meas tran peak_xb7 min v(xb.xc7.q) from=0 to=26n
+meas tran margin_xb7 min diff from=0 to=26n
 let diff = v(xb.xc8.q) - v(xb.xc8.qb)
-meas tran peak_xb8 min v(xb.xc8.q) from=0 to=40n
-meas tran margin_xb8 min diff from=0 to=40n
+meas tran peak_xb8 min v(xb.xc8.q) from=0 to=26n
+meas tran margin_xb8 min diff from=0 to=26n
 let diff = v(xb.xc9.q) - v(xb.xc9.qb)
-meas tran peak_xb9 min v(xb.xc9.q) from=0 to=40n
-meas tran margin_xb9 min diff from=0 to=40n
+meas tran peak_xb9 min v(xb.xc9.q) from=0 to=26n
+meas tran margin_xb9 min diff from=0 to=26n
 let diff = v(xb.xc10.q) - v(xb.xc10.qb)
-meas tran peak_xb10 min v(xb.xc10.q) from=0 to=40n
-meas tran margin_xb10 min diff from=0 to=40n
+meas tran peak_xb10 min v(xb.xc10.q) from=0 to=26n
+meas tran margin_xb10 min diff from=0 to=26n
 let diff = v(xb.xc11.q) - v(xb.xc11.qb)
-meas tran peak_xb11 min v(xb.xc11.q) from=0 to=40n
-meas tran margin_xb11 min diff from=0 to=40n
+meas tran peak_xb11 min v(xb.xc11.q) from=0 to=26n
+meas tran margin_xb11 min diff from=0 to=26n
 let diff = v(xb.xc12.q) - v(xb.xc12.qb)
-meas tran peak_xb12 min v(xb.xc12.q) from=0 to=40n
-meas tran margin_xb12 min diff from=0 to=40n
+meas tran peak_xb12 min v(xb.xc12.q) from=0 to=26n
+meas tran margin_xb12 min diff from=0 to=26n
 let diff = v(xb.xc13.q) - v(xb.xc13.qb)
-meas tran peak_xb13 min v(xb.xc13.q) from=0 to=40n
-meas tran margin_xb13 min diff from=0 to=40n
+meas tran peak_xb13 min v(xb.xc13.q) from=0 to=26n
+meas tran margin_xb13 min diff from=0 to=26n
 let diff = v(xb.xc14.q) - v(xb.xc14.qb)
-meas tran peak_xb14 min v(xb.xc14.q) from=0 to=40n
-meas tran margin_xb14 min diff from=0 to=40n
+meas tran peak_xb14 min v(xb.xc14.q) from=0 to=26n
+meas tran margin_xb14 min diff from=0 to=26n
 let diff = v(xb.xc15.q) - v(xb.xc15.qb)
-meas tran peak_xb15 min v(xb.xc15.q) from=0 to=40n
-meas tran margin_xb15 min diff from=0 to=40n
+meas tran peak_xb15 min v(xb.xc15.q) from=0 to=26n
+meas tran margin_xb15 min diff from=0 to=26n
 let diff = v(xc.xc1.qb) - v(xc.xc1.q)
-meas tran peak_xc1 max v(xc.xc1.q) from=0 to=40n
-meas tran margin_xc1 min diff from=0 to=40n
+meas tran peak_xc1 max v(xc.xc1.q) from=0 to=26n
+meas tran margin_xc1 min diff from=0 to=26n
 let diff = v(xd.xc1.q) - v(xd.xc1.qb)
-meas tran peak_xd1 min v(xd.xc1.q) from=0 to=40n
-meas tran margin_xd1 min diff from=0 to=40n
+meas tran peak_xd1 min v(xd.xc1.q) from=0 to=26n
+meas tran margin_xd1 min diff from=0 to=26n
 let margin = margin_xa1
 let margin = (margin + margin_xa2 - abs(margin - margin_xa2))/2
 let margin = (margin + margin_xa3 - abs(margin - margin_xa3))/2
@@ -466,17 +531,15 @@ let margin = (margin + margin_xb15 - abs(margin - margin_xb15))/2
 let margin = (margin + margin_xc1 - abs(margin - margin_xc1))/2
 let margin = (margin + margin_xd1 - abs(margin - margin_xd1))/2
 let neighbour_margin_mv = 1000*margin
-meas tran peak_vgnd max v(xa.vgnd) from=0 to=40n
-meas tran low_vvdd min v(xb.vvdd) from=0 to=40n
 print neighbour_margin_mv
 
 * read of the written cells, LAT's start less SO's crossing
 meas tran t_lat when v(lat)=half rise=1
 meas tran t_lat_end when v(lat)=half fall=1
-meas tran t_sense when v(sob)=half rise=1 td=41n
+meas tran t_sense when v(sob)=half rise=1 td=27n
 let read_slack_ns = (t_lat - t_sense)*1e9
 let lat_width_ns = (t_lat_end - t_lat)*1e9
-meas tran lat_peak max v(lat) from=41n to=60n
+meas tran lat_peak max v(lat) from=27n to=44n
 let lat_peak_pct = 100*lat_peak/v(vdd)[0]
 meas tran so_a find v(soa) when v(lat)=half fall=1
 meas tran so_b find v(sob) when v(lat)=half fall=1
@@ -584,150 +647,131 @@ let write_errors = write_errors + (v(xc.xc0.q)[last] lt half)
 let write_errors = write_errors + (v(xd.xc0.q)[last] gt half)
 print flips write_errors
 
-* flip level of each neighbour: its Q at the last sweep step before its I2 switches
-alter vtiming dc=0
-* A neighbour's flip is a jump between sweep points, which takes more
-* Newton steps than the default 50 on this kit's model.
-option itl2=400
-alter rforce_xa_vvdd 1
-alter rforce_xa_vgnd 1
-alter rforce_xb_vvdd 1
-alter rforce_xb_vgnd 1
-alter rforce_xc_vvdd 1
-alter rforce_xc_vgnd 1
-alter rforce_xd_vvdd 1
-alter rforce_xd_vgnd 1
-dc vsweep 0 1 0.008
-let half_dc = 0.5*v(vdd)
-meas dc switch_xa1 when v(xa.xc1.qb)=half_dc fall=1
-let kept_xa1 = switch_xa1 - 0.008
-meas dc flip_xa1 find v(xa.xc1.q) at=kept_xa1
-meas dc switch_xa2 when v(xa.xc2.qb)=half_dc fall=1
-let kept_xa2 = switch_xa2 - 0.008
-meas dc flip_xa2 find v(xa.xc2.q) at=kept_xa2
-meas dc switch_xa3 when v(xa.xc3.qb)=half_dc fall=1
-let kept_xa3 = switch_xa3 - 0.008
-meas dc flip_xa3 find v(xa.xc3.q) at=kept_xa3
-meas dc switch_xa4 when v(xa.xc4.qb)=half_dc fall=1
-let kept_xa4 = switch_xa4 - 0.008
-meas dc flip_xa4 find v(xa.xc4.q) at=kept_xa4
-meas dc switch_xa5 when v(xa.xc5.qb)=half_dc fall=1
-let kept_xa5 = switch_xa5 - 0.008
-meas dc flip_xa5 find v(xa.xc5.q) at=kept_xa5
-meas dc switch_xa6 when v(xa.xc6.qb)=half_dc fall=1
-let kept_xa6 = switch_xa6 - 0.008
-meas dc flip_xa6 find v(xa.xc6.q) at=kept_xa6
-meas dc switch_xa7 when v(xa.xc7.qb)=half_dc fall=1
-let kept_xa7 = switch_xa7 - 0.008
-meas dc flip_xa7 find v(xa.xc7.q) at=kept_xa7
-meas dc switch_xa8 when v(xa.xc8.qb)=half_dc fall=1
-let kept_xa8 = switch_xa8 - 0.008
-meas dc flip_xa8 find v(xa.xc8.q) at=kept_xa8
-meas dc switch_xa9 when v(xa.xc9.qb)=half_dc fall=1
-let kept_xa9 = switch_xa9 - 0.008
-meas dc flip_xa9 find v(xa.xc9.q) at=kept_xa9
-meas dc switch_xa10 when v(xa.xc10.qb)=half_dc fall=1
-let kept_xa10 = switch_xa10 - 0.008
-meas dc flip_xa10 find v(xa.xc10.q) at=kept_xa10
-meas dc switch_xa11 when v(xa.xc11.qb)=half_dc fall=1
-let kept_xa11 = switch_xa11 - 0.008
-meas dc flip_xa11 find v(xa.xc11.q) at=kept_xa11
-meas dc switch_xa12 when v(xa.xc12.qb)=half_dc fall=1
-let kept_xa12 = switch_xa12 - 0.008
-meas dc flip_xa12 find v(xa.xc12.q) at=kept_xa12
-meas dc switch_xa13 when v(xa.xc13.qb)=half_dc fall=1
-let kept_xa13 = switch_xa13 - 0.008
-meas dc flip_xa13 find v(xa.xc13.q) at=kept_xa13
-meas dc switch_xa14 when v(xa.xc14.qb)=half_dc fall=1
-let kept_xa14 = switch_xa14 - 0.008
-meas dc flip_xa14 find v(xa.xc14.q) at=kept_xa14
-meas dc switch_xa15 when v(xa.xc15.qb)=half_dc fall=1
-let kept_xa15 = switch_xa15 - 0.008
-meas dc flip_xa15 find v(xa.xc15.q) at=kept_xa15
-meas dc switch_xb1 when v(xb.xc1.qb)=half_dc rise=1
-let kept_xb1 = switch_xb1 - 0.008
-meas dc flip_xb1 find v(xb.xc1.q) at=kept_xb1
-meas dc switch_xb2 when v(xb.xc2.qb)=half_dc rise=1
-let kept_xb2 = switch_xb2 - 0.008
-meas dc flip_xb2 find v(xb.xc2.q) at=kept_xb2
-meas dc switch_xb3 when v(xb.xc3.qb)=half_dc rise=1
-let kept_xb3 = switch_xb3 - 0.008
-meas dc flip_xb3 find v(xb.xc3.q) at=kept_xb3
-meas dc switch_xb4 when v(xb.xc4.qb)=half_dc rise=1
-let kept_xb4 = switch_xb4 - 0.008
-meas dc flip_xb4 find v(xb.xc4.q) at=kept_xb4
-meas dc switch_xb5 when v(xb.xc5.qb)=half_dc rise=1
-let kept_xb5 = switch_xb5 - 0.008
-meas dc flip_xb5 find v(xb.xc5.q) at=kept_xb5
-meas dc switch_xb6 when v(xb.xc6.qb)=half_dc rise=1
-let kept_xb6 = switch_xb6 - 0.008
-meas dc flip_xb6 find v(xb.xc6.q) at=kept_xb6
-meas dc switch_xb7 when v(xb.xc7.qb)=half_dc rise=1
-let kept_xb7 = switch_xb7 - 0.008
-meas dc flip_xb7 find v(xb.xc7.q) at=kept_xb7
-meas dc switch_xb8 when v(xb.xc8.qb)=half_dc rise=1
-let kept_xb8 = switch_xb8 - 0.008
-meas dc flip_xb8 find v(xb.xc8.q) at=kept_xb8
-meas dc switch_xb9 when v(xb.xc9.qb)=half_dc rise=1
-let kept_xb9 = switch_xb9 - 0.008
-meas dc flip_xb9 find v(xb.xc9.q) at=kept_xb9
-meas dc switch_xb10 when v(xb.xc10.qb)=half_dc rise=1
-let kept_xb10 = switch_xb10 - 0.008
-meas dc flip_xb10 find v(xb.xc10.q) at=kept_xb10
-meas dc switch_xb11 when v(xb.xc11.qb)=half_dc rise=1
-let kept_xb11 = switch_xb11 - 0.008
-meas dc flip_xb11 find v(xb.xc11.q) at=kept_xb11
-meas dc switch_xb12 when v(xb.xc12.qb)=half_dc rise=1
-let kept_xb12 = switch_xb12 - 0.008
-meas dc flip_xb12 find v(xb.xc12.q) at=kept_xb12
-meas dc switch_xb13 when v(xb.xc13.qb)=half_dc rise=1
-let kept_xb13 = switch_xb13 - 0.008
-meas dc flip_xb13 find v(xb.xc13.q) at=kept_xb13
-meas dc switch_xb14 when v(xb.xc14.qb)=half_dc rise=1
-let kept_xb14 = switch_xb14 - 0.008
-meas dc flip_xb14 find v(xb.xc14.q) at=kept_xb14
-meas dc switch_xb15 when v(xb.xc15.qb)=half_dc rise=1
-let kept_xb15 = switch_xb15 - 0.008
-meas dc flip_xb15 find v(xb.xc15.q) at=kept_xb15
-meas dc switch_xc1 when v(xc.xc1.qb)=half_dc fall=1
-let kept_xc1 = switch_xc1 - 0.008
-meas dc flip_xc1 find v(xc.xc1.q) at=kept_xc1
-meas dc switch_xd1 when v(xd.xc1.qb)=half_dc rise=1
-let kept_xd1 = switch_xd1 - 0.008
-meas dc flip_xd1 find v(xd.xc1.q) at=kept_xd1
-setplot tran1
-let q_margin = (dc1.flip_xa1 - tran1.peak_xa1)
-let q_margin = (q_margin + (dc1.flip_xa2 - tran1.peak_xa2) - abs(q_margin - (dc1.flip_xa2 - tran1.peak_xa2)))/2
-let q_margin = (q_margin + (dc1.flip_xa3 - tran1.peak_xa3) - abs(q_margin - (dc1.flip_xa3 - tran1.peak_xa3)))/2
-let q_margin = (q_margin + (dc1.flip_xa4 - tran1.peak_xa4) - abs(q_margin - (dc1.flip_xa4 - tran1.peak_xa4)))/2
-let q_margin = (q_margin + (dc1.flip_xa5 - tran1.peak_xa5) - abs(q_margin - (dc1.flip_xa5 - tran1.peak_xa5)))/2
-let q_margin = (q_margin + (dc1.flip_xa6 - tran1.peak_xa6) - abs(q_margin - (dc1.flip_xa6 - tran1.peak_xa6)))/2
-let q_margin = (q_margin + (dc1.flip_xa7 - tran1.peak_xa7) - abs(q_margin - (dc1.flip_xa7 - tran1.peak_xa7)))/2
-let q_margin = (q_margin + (dc1.flip_xa8 - tran1.peak_xa8) - abs(q_margin - (dc1.flip_xa8 - tran1.peak_xa8)))/2
-let q_margin = (q_margin + (dc1.flip_xa9 - tran1.peak_xa9) - abs(q_margin - (dc1.flip_xa9 - tran1.peak_xa9)))/2
-let q_margin = (q_margin + (dc1.flip_xa10 - tran1.peak_xa10) - abs(q_margin - (dc1.flip_xa10 - tran1.peak_xa10)))/2
-let q_margin = (q_margin + (dc1.flip_xa11 - tran1.peak_xa11) - abs(q_margin - (dc1.flip_xa11 - tran1.peak_xa11)))/2
-let q_margin = (q_margin + (dc1.flip_xa12 - tran1.peak_xa12) - abs(q_margin - (dc1.flip_xa12 - tran1.peak_xa12)))/2
-let q_margin = (q_margin + (dc1.flip_xa13 - tran1.peak_xa13) - abs(q_margin - (dc1.flip_xa13 - tran1.peak_xa13)))/2
-let q_margin = (q_margin + (dc1.flip_xa14 - tran1.peak_xa14) - abs(q_margin - (dc1.flip_xa14 - tran1.peak_xa14)))/2
-let q_margin = (q_margin + (dc1.flip_xa15 - tran1.peak_xa15) - abs(q_margin - (dc1.flip_xa15 - tran1.peak_xa15)))/2
-let q_margin = (q_margin + (tran1.peak_xb1 - dc1.flip_xb1) - abs(q_margin - (tran1.peak_xb1 - dc1.flip_xb1)))/2
-let q_margin = (q_margin + (tran1.peak_xb2 - dc1.flip_xb2) - abs(q_margin - (tran1.peak_xb2 - dc1.flip_xb2)))/2
-let q_margin = (q_margin + (tran1.peak_xb3 - dc1.flip_xb3) - abs(q_margin - (tran1.peak_xb3 - dc1.flip_xb3)))/2
-let q_margin = (q_margin + (tran1.peak_xb4 - dc1.flip_xb4) - abs(q_margin - (tran1.peak_xb4 - dc1.flip_xb4)))/2
-let q_margin = (q_margin + (tran1.peak_xb5 - dc1.flip_xb5) - abs(q_margin - (tran1.peak_xb5 - dc1.flip_xb5)))/2
-let q_margin = (q_margin + (tran1.peak_xb6 - dc1.flip_xb6) - abs(q_margin - (tran1.peak_xb6 - dc1.flip_xb6)))/2
-let q_margin = (q_margin + (tran1.peak_xb7 - dc1.flip_xb7) - abs(q_margin - (tran1.peak_xb7 - dc1.flip_xb7)))/2
-let q_margin = (q_margin + (tran1.peak_xb8 - dc1.flip_xb8) - abs(q_margin - (tran1.peak_xb8 - dc1.flip_xb8)))/2
-let q_margin = (q_margin + (tran1.peak_xb9 - dc1.flip_xb9) - abs(q_margin - (tran1.peak_xb9 - dc1.flip_xb9)))/2
-let q_margin = (q_margin + (tran1.peak_xb10 - dc1.flip_xb10) - abs(q_margin - (tran1.peak_xb10 - dc1.flip_xb10)))/2
-let q_margin = (q_margin + (tran1.peak_xb11 - dc1.flip_xb11) - abs(q_margin - (tran1.peak_xb11 - dc1.flip_xb11)))/2
-let q_margin = (q_margin + (tran1.peak_xb12 - dc1.flip_xb12) - abs(q_margin - (tran1.peak_xb12 - dc1.flip_xb12)))/2
-let q_margin = (q_margin + (tran1.peak_xb13 - dc1.flip_xb13) - abs(q_margin - (tran1.peak_xb13 - dc1.flip_xb13)))/2
-let q_margin = (q_margin + (tran1.peak_xb14 - dc1.flip_xb14) - abs(q_margin - (tran1.peak_xb14 - dc1.flip_xb14)))/2
-let q_margin = (q_margin + (tran1.peak_xb15 - dc1.flip_xb15) - abs(q_margin - (tran1.peak_xb15 - dc1.flip_xb15)))/2
-let q_margin = (q_margin + (dc1.flip_xc1 - tran1.peak_xc1) - abs(q_margin - (dc1.flip_xc1 - tran1.peak_xc1)))/2
-let q_margin = (q_margin + (tran1.peak_xd1 - dc1.flip_xd1) - abs(q_margin - (tran1.peak_xd1 - dc1.flip_xd1)))/2
+* flip level of each neighbour: the Q at which its restoring current changes sign
+* with its column's drooping rail held at the write's extreme
+meas tran droop_xa max v(xa.vgnd) from=0 to=26n
+alter vhold_xa dc = droop_xa
+meas tran droop_xb min v(xb.vvdd) from=0 to=26n
+alter vhold_xb dc = droop_xb
+meas tran droop_xc max v(xc.vgnd) from=0 to=26n
+alter vhold_xc dc = droop_xc
+meas tran droop_xd min v(xd.vvdd) from=0 to=26n
+alter vhold_xd dc = droop_xd
+alter vgforce dc = 1
+alter rq_xa1 1
+alter rq_xa2 1
+alter rq_xa3 1
+alter rq_xa4 1
+alter rq_xa5 1
+alter rq_xa6 1
+alter rq_xa7 1
+alter rq_xa8 1
+alter rq_xa9 1
+alter rq_xa10 1
+alter rq_xa11 1
+alter rq_xa12 1
+alter rq_xa13 1
+alter rq_xa14 1
+alter rq_xa15 1
+alter rq_xb1 1
+alter rq_xb2 1
+alter rq_xb3 1
+alter rq_xb4 1
+alter rq_xb5 1
+alter rq_xb6 1
+alter rq_xb7 1
+alter rq_xb8 1
+alter rq_xb9 1
+alter rq_xb10 1
+alter rq_xb11 1
+alter rq_xb12 1
+alter rq_xb13 1
+alter rq_xb14 1
+alter rq_xb15 1
+alter rq_xc1 1
+alter rq_xd1 1
+let vdd_v = v(vdd)[0]
+dc vqsweep 0 $&vdd_v 0.005
+meas dc flip_xa1 when i(vq_xa1)=0 fall=last
+meas dc flip_xa2 when i(vq_xa2)=0 fall=last
+meas dc flip_xa3 when i(vq_xa3)=0 fall=last
+meas dc flip_xa4 when i(vq_xa4)=0 fall=last
+meas dc flip_xa5 when i(vq_xa5)=0 fall=last
+meas dc flip_xa6 when i(vq_xa6)=0 fall=last
+meas dc flip_xa7 when i(vq_xa7)=0 fall=last
+meas dc flip_xa8 when i(vq_xa8)=0 fall=last
+meas dc flip_xa9 when i(vq_xa9)=0 fall=last
+meas dc flip_xa10 when i(vq_xa10)=0 fall=last
+meas dc flip_xa11 when i(vq_xa11)=0 fall=last
+meas dc flip_xa12 when i(vq_xa12)=0 fall=last
+meas dc flip_xa13 when i(vq_xa13)=0 fall=last
+meas dc flip_xa14 when i(vq_xa14)=0 fall=last
+meas dc flip_xa15 when i(vq_xa15)=0 fall=last
+meas dc sweep_xb1 when i(vq_xb1)=0 rise=last
+let flip_xb1 = tran1.vdd_v - sweep_xb1
+meas dc sweep_xb2 when i(vq_xb2)=0 rise=last
+let flip_xb2 = tran1.vdd_v - sweep_xb2
+meas dc sweep_xb3 when i(vq_xb3)=0 rise=last
+let flip_xb3 = tran1.vdd_v - sweep_xb3
+meas dc sweep_xb4 when i(vq_xb4)=0 rise=last
+let flip_xb4 = tran1.vdd_v - sweep_xb4
+meas dc sweep_xb5 when i(vq_xb5)=0 rise=last
+let flip_xb5 = tran1.vdd_v - sweep_xb5
+meas dc sweep_xb6 when i(vq_xb6)=0 rise=last
+let flip_xb6 = tran1.vdd_v - sweep_xb6
+meas dc sweep_xb7 when i(vq_xb7)=0 rise=last
+let flip_xb7 = tran1.vdd_v - sweep_xb7
+meas dc sweep_xb8 when i(vq_xb8)=0 rise=last
+let flip_xb8 = tran1.vdd_v - sweep_xb8
+meas dc sweep_xb9 when i(vq_xb9)=0 rise=last
+let flip_xb9 = tran1.vdd_v - sweep_xb9
+meas dc sweep_xb10 when i(vq_xb10)=0 rise=last
+let flip_xb10 = tran1.vdd_v - sweep_xb10
+meas dc sweep_xb11 when i(vq_xb11)=0 rise=last
+let flip_xb11 = tran1.vdd_v - sweep_xb11
+meas dc sweep_xb12 when i(vq_xb12)=0 rise=last
+let flip_xb12 = tran1.vdd_v - sweep_xb12
+meas dc sweep_xb13 when i(vq_xb13)=0 rise=last
+let flip_xb13 = tran1.vdd_v - sweep_xb13
+meas dc sweep_xb14 when i(vq_xb14)=0 rise=last
+let flip_xb14 = tran1.vdd_v - sweep_xb14
+meas dc sweep_xb15 when i(vq_xb15)=0 rise=last
+let flip_xb15 = tran1.vdd_v - sweep_xb15
+meas dc flip_xc1 when i(vq_xc1)=0 fall=last
+meas dc sweep_xd1 when i(vq_xd1)=0 rise=last
+let flip_xd1 = tran1.vdd_v - sweep_xd1
+let q_margin = (flip_xa1 - tran1.peak_xa1)
+let q_margin = (q_margin + (flip_xa2 - tran1.peak_xa2) - abs(q_margin - (flip_xa2 - tran1.peak_xa2)))/2
+let q_margin = (q_margin + (flip_xa3 - tran1.peak_xa3) - abs(q_margin - (flip_xa3 - tran1.peak_xa3)))/2
+let q_margin = (q_margin + (flip_xa4 - tran1.peak_xa4) - abs(q_margin - (flip_xa4 - tran1.peak_xa4)))/2
+let q_margin = (q_margin + (flip_xa5 - tran1.peak_xa5) - abs(q_margin - (flip_xa5 - tran1.peak_xa5)))/2
+let q_margin = (q_margin + (flip_xa6 - tran1.peak_xa6) - abs(q_margin - (flip_xa6 - tran1.peak_xa6)))/2
+let q_margin = (q_margin + (flip_xa7 - tran1.peak_xa7) - abs(q_margin - (flip_xa7 - tran1.peak_xa7)))/2
+let q_margin = (q_margin + (flip_xa8 - tran1.peak_xa8) - abs(q_margin - (flip_xa8 - tran1.peak_xa8)))/2
+let q_margin = (q_margin + (flip_xa9 - tran1.peak_xa9) - abs(q_margin - (flip_xa9 - tran1.peak_xa9)))/2
+let q_margin = (q_margin + (flip_xa10 - tran1.peak_xa10) - abs(q_margin - (flip_xa10 - tran1.peak_xa10)))/2
+let q_margin = (q_margin + (flip_xa11 - tran1.peak_xa11) - abs(q_margin - (flip_xa11 - tran1.peak_xa11)))/2
+let q_margin = (q_margin + (flip_xa12 - tran1.peak_xa12) - abs(q_margin - (flip_xa12 - tran1.peak_xa12)))/2
+let q_margin = (q_margin + (flip_xa13 - tran1.peak_xa13) - abs(q_margin - (flip_xa13 - tran1.peak_xa13)))/2
+let q_margin = (q_margin + (flip_xa14 - tran1.peak_xa14) - abs(q_margin - (flip_xa14 - tran1.peak_xa14)))/2
+let q_margin = (q_margin + (flip_xa15 - tran1.peak_xa15) - abs(q_margin - (flip_xa15 - tran1.peak_xa15)))/2
+let q_margin = (q_margin + (tran1.peak_xb1 - flip_xb1) - abs(q_margin - (tran1.peak_xb1 - flip_xb1)))/2
+let q_margin = (q_margin + (tran1.peak_xb2 - flip_xb2) - abs(q_margin - (tran1.peak_xb2 - flip_xb2)))/2
+let q_margin = (q_margin + (tran1.peak_xb3 - flip_xb3) - abs(q_margin - (tran1.peak_xb3 - flip_xb3)))/2
+let q_margin = (q_margin + (tran1.peak_xb4 - flip_xb4) - abs(q_margin - (tran1.peak_xb4 - flip_xb4)))/2
+let q_margin = (q_margin + (tran1.peak_xb5 - flip_xb5) - abs(q_margin - (tran1.peak_xb5 - flip_xb5)))/2
+let q_margin = (q_margin + (tran1.peak_xb6 - flip_xb6) - abs(q_margin - (tran1.peak_xb6 - flip_xb6)))/2
+let q_margin = (q_margin + (tran1.peak_xb7 - flip_xb7) - abs(q_margin - (tran1.peak_xb7 - flip_xb7)))/2
+let q_margin = (q_margin + (tran1.peak_xb8 - flip_xb8) - abs(q_margin - (tran1.peak_xb8 - flip_xb8)))/2
+let q_margin = (q_margin + (tran1.peak_xb9 - flip_xb9) - abs(q_margin - (tran1.peak_xb9 - flip_xb9)))/2
+let q_margin = (q_margin + (tran1.peak_xb10 - flip_xb10) - abs(q_margin - (tran1.peak_xb10 - flip_xb10)))/2
+let q_margin = (q_margin + (tran1.peak_xb11 - flip_xb11) - abs(q_margin - (tran1.peak_xb11 - flip_xb11)))/2
+let q_margin = (q_margin + (tran1.peak_xb12 - flip_xb12) - abs(q_margin - (tran1.peak_xb12 - flip_xb12)))/2
+let q_margin = (q_margin + (tran1.peak_xb13 - flip_xb13) - abs(q_margin - (tran1.peak_xb13 - flip_xb13)))/2
+let q_margin = (q_margin + (tran1.peak_xb14 - flip_xb14) - abs(q_margin - (tran1.peak_xb14 - flip_xb14)))/2
+let q_margin = (q_margin + (tran1.peak_xb15 - flip_xb15) - abs(q_margin - (tran1.peak_xb15 - flip_xb15)))/2
+let q_margin = (q_margin + (flip_xc1 - tran1.peak_xc1) - abs(q_margin - (flip_xc1 - tran1.peak_xc1)))/2
+let q_margin = (q_margin + (tran1.peak_xd1 - flip_xd1) - abs(q_margin - (tran1.peak_xd1 - flip_xd1)))/2
 let neighbour_q_margin_mv = 1000*q_margin
 print neighbour_q_margin_mv
 rusage time

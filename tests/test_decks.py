@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import make_decks  # noqa: E402
+import make_pair  # noqa: E402
 import pytest  # noqa: E402
 
 
@@ -21,6 +22,12 @@ def test_committed_decks_match_writers():
 def test_pwl_puts_real_edges_between_levels():
     text = make_decks.pwl([(0.0, "0"), (10.0, "1"), (20.0, "1"), (30.0, "0")])
     assert text == "pwl(0n 0 10n 0 10.1n 1 30n 1 30.1n 0)"
+
+
+def test_pair_clock_edges_take_a_tenth_of_a_nanosecond():
+    text = make_pair.pwl_edges([(1.0, 1), (19.0, 0)], 0)
+    assert text == "0 0 1n 0 1.1n {vdd} 19n {vdd} 19.1n 0"
+    assert make_pair.pwl_edges([(22.0, 0)], 1) == "0 {vdd} 22n {vdd} 22.1n 0"
 
 
 def test_pwl_takes_a_change_before_the_start_as_the_start_level():
