@@ -98,6 +98,7 @@ if flips > 0
 end
 echo "flips = $&flips"
 echo "read_ratio = $&ratio"
+rusage time
 .endc
 
 .end

@@ -457,6 +457,7 @@ let leak_na = -1e9*leak
 print clk_to_out_ns clkg_delay_ns as_delay_ns wsel_delay_ns
 print held_edges wsel_glitch flop_errors test_mux_errors latch_errors
 print energy_fj energy_write_fj energy_read_fj energy_hold_fj leak_na
+rusage time
 .endc
 
 .end

@@ -138,6 +138,7 @@ let write_errors = write_errors + (v(xs1.xc13.q)[last] gt half) + (v(xs0.xc13.q)
 let write_errors = write_errors + (v(xs1.xc14.q)[last] gt half) + (v(xs0.xc14.q)[last] lt half)
 let write_errors = write_errors + (v(xs1.xc15.q)[last] gt half) + (v(xs0.xc15.q)[last] lt half)
 print write1_ns write0_ns write_ns write_errors
+rusage time
 .endc
 
 .end

@@ -37,6 +37,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata snm_i1.dat v(q)
 wrdata snm_i2.dat v(qb)
+rusage time
 .endc
 
 .end
