@@ -28,8 +28,11 @@ END = READ_EDGE + 17
 STEP_CAP = 0.1
 
 # flip level, a DC sweep after the access: each held neighbour's Q is forced
-# from its held level towards the other in steps of Q_STEP volts, with its
-# column's drooping rail held at the extreme that the write reached
+# from Q_FROM to Q_TO of the way from its held level to the other, in steps
+# of Q_STEP volts, with its column's drooping rail held at the extreme that
+# the write reached
+Q_FROM = 0.25
+Q_TO = 0.8
 Q_STEP = 0.005
 
 
@@ -150,7 +153,22 @@ def forcing():
             f"rq_{label} q{old}sweep qf_{label} 1e15",
             f"vq_{label} qf_{label} {instance}.xc{row}.q 0",
         ]
+    for instance, row, value in kept_cells():
+        lines.append(f"rk_{instance}{row} {instance}.xc{row}.q {'vdd' if value else '0'} 1e15")
     return lines
+
+
+def kept_cells():
+    """(instance, row, value) of every other cell, at its value after the write, held during the flip-level sweep."""
+    held = {(instance, row) for instance, row, _ in held_neighbours()}
+    kept = []
+    for instance, states, _ in PAIR_WRITE_STATES:
+        for row in ROWS:
+            if (instance, row) in held:
+                continue
+            value = WRITTEN[instance] if instance in WRITTEN and row == 0 else states[row]
+            kept.append((instance, row, value))
+    return kept
 
 
 def pair_write():
@@ -277,9 +295,12 @@ def pair_write():
         ]
     lines += ["alter vgforce dc = 1"]
     lines += [f"alter rq_{instance}{row} 1" for instance, row, _ in held_neighbours()]
+    lines += [f"alter rk_{instance}{row} 1" for instance, row, _ in kept_cells()]
     lines += [
         "let vdd_v = v(vdd)[0]",
-        f"dc vqsweep 0 $&vdd_v {Q_STEP:g}",
+        f"let q_from = {Q_FROM:g}*vdd_v",
+        f"let q_to = {Q_TO:g}*vdd_v",
+        f"dc vqsweep $&q_from $&q_to {Q_STEP:g}",
     ]
     q_margins = []
     for instance, row, old in held_neighbours():

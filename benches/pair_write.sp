@@ -136,6 +136,70 @@ rq_xc1 q0sweep qf_xc1 1e15
 vq_xc1 qf_xc1 xc.xc1.q 0
 rq_xd1 q1sweep qf_xd1 1e15
 vq_xd1 qf_xd1 xd.xc1.q 0
+rk_xa0 xa.xc0.q vdd 1e15
+rk_xah0 xah.xc0.q 0 1e15
+rk_xah1 xah.xc1.q vdd 1e15
+rk_xah2 xah.xc2.q 0 1e15
+rk_xah3 xah.xc3.q vdd 1e15
+rk_xah4 xah.xc4.q 0 1e15
+rk_xah5 xah.xc5.q vdd 1e15
+rk_xah6 xah.xc6.q 0 1e15
+rk_xah7 xah.xc7.q vdd 1e15
+rk_xah8 xah.xc8.q 0 1e15
+rk_xah9 xah.xc9.q vdd 1e15
+rk_xah10 xah.xc10.q 0 1e15
+rk_xah11 xah.xc11.q vdd 1e15
+rk_xah12 xah.xc12.q 0 1e15
+rk_xah13 xah.xc13.q vdd 1e15
+rk_xah14 xah.xc14.q 0 1e15
+rk_xah15 xah.xc15.q vdd 1e15
+rk_xb0 xb.xc0.q 0 1e15
+rk_xbh0 xbh.xc0.q vdd 1e15
+rk_xbh1 xbh.xc1.q 0 1e15
+rk_xbh2 xbh.xc2.q vdd 1e15
+rk_xbh3 xbh.xc3.q 0 1e15
+rk_xbh4 xbh.xc4.q vdd 1e15
+rk_xbh5 xbh.xc5.q 0 1e15
+rk_xbh6 xbh.xc6.q vdd 1e15
+rk_xbh7 xbh.xc7.q 0 1e15
+rk_xbh8 xbh.xc8.q vdd 1e15
+rk_xbh9 xbh.xc9.q 0 1e15
+rk_xbh10 xbh.xc10.q vdd 1e15
+rk_xbh11 xbh.xc11.q 0 1e15
+rk_xbh12 xbh.xc12.q vdd 1e15
+rk_xbh13 xbh.xc13.q 0 1e15
+rk_xbh14 xbh.xc14.q vdd 1e15
+rk_xbh15 xbh.xc15.q 0 1e15
+rk_xc0 xc.xc0.q vdd 1e15
+rk_xc2 xc.xc2.q vdd 1e15
+rk_xc3 xc.xc3.q vdd 1e15
+rk_xc4 xc.xc4.q vdd 1e15
+rk_xc5 xc.xc5.q vdd 1e15
+rk_xc6 xc.xc6.q vdd 1e15
+rk_xc7 xc.xc7.q vdd 1e15
+rk_xc8 xc.xc8.q vdd 1e15
+rk_xc9 xc.xc9.q vdd 1e15
+rk_xc10 xc.xc10.q vdd 1e15
+rk_xc11 xc.xc11.q vdd 1e15
+rk_xc12 xc.xc12.q vdd 1e15
+rk_xc13 xc.xc13.q vdd 1e15
+rk_xc14 xc.xc14.q vdd 1e15
+rk_xc15 xc.xc15.q vdd 1e15
+rk_xd0 xd.xc0.q 0 1e15
+rk_xd2 xd.xc2.q 0 1e15
+rk_xd3 xd.xc3.q 0 1e15
+rk_xd4 xd.xc4.q 0 1e15
+rk_xd5 xd.xc5.q 0 1e15
+rk_xd6 xd.xc6.q 0 1e15
+rk_xd7 xd.xc7.q 0 1e15
+rk_xd8 xd.xc8.q 0 1e15
+rk_xd9 xd.xc9.q 0 1e15
+rk_xd10 xd.xc10.q 0 1e15
+rk_xd11 xd.xc11.q 0 1e15
+rk_xd12 xd.xc12.q 0 1e15
+rk_xd13 xd.xc13.q 0 1e15
+rk_xd14 xd.xc14.q 0 1e15
+rk_xd15 xd.xc15.q 0 1e15
 
 * start states
 * written column, 1 over 0, every neighbour at 0
@@ -690,8 +754,74 @@ alter rq_xb14 1
 alter rq_xb15 1
 alter rq_xc1 1
 alter rq_xd1 1
+alter rk_xa0 1
+alter rk_xah0 1
+alter rk_xah1 1
+alter rk_xah2 1
+alter rk_xah3 1
+alter rk_xah4 1
+alter rk_xah5 1
+alter rk_xah6 1
+alter rk_xah7 1
+alter rk_xah8 1
+alter rk_xah9 1
+alter rk_xah10 1
+alter rk_xah11 1
+alter rk_xah12 1
+alter rk_xah13 1
+alter rk_xah14 1
+alter rk_xah15 1
+alter rk_xb0 1
+alter rk_xbh0 1
+alter rk_xbh1 1
+alter rk_xbh2 1
+alter rk_xbh3 1
+alter rk_xbh4 1
+alter rk_xbh5 1
+alter rk_xbh6 1
+alter rk_xbh7 1
+alter rk_xbh8 1
+alter rk_xbh9 1
+alter rk_xbh10 1
+alter rk_xbh11 1
+alter rk_xbh12 1
+alter rk_xbh13 1
+alter rk_xbh14 1
+alter rk_xbh15 1
+alter rk_xc0 1
+alter rk_xc2 1
+alter rk_xc3 1
+alter rk_xc4 1
+alter rk_xc5 1
+alter rk_xc6 1
+alter rk_xc7 1
+alter rk_xc8 1
+alter rk_xc9 1
+alter rk_xc10 1
+alter rk_xc11 1
+alter rk_xc12 1
+alter rk_xc13 1
+alter rk_xc14 1
+alter rk_xc15 1
+alter rk_xd0 1
+alter rk_xd2 1
+alter rk_xd3 1
+alter rk_xd4 1
+alter rk_xd5 1
+alter rk_xd6 1
+alter rk_xd7 1
+alter rk_xd8 1
+alter rk_xd9 1
+alter rk_xd10 1
+alter rk_xd11 1
+alter rk_xd12 1
+alter rk_xd13 1
+alter rk_xd14 1
+alter rk_xd15 1
 let vdd_v = v(vdd)[0]
-dc vqsweep 0 $&vdd_v 0.005
+let q_from = 0.25*vdd_v
+let q_to = 0.8*vdd_v
+dc vqsweep $&q_from $&q_to 0.005
 meas dc flip_xa1 when i(vq_xa1)=0 fall=last
 meas dc flip_xa2 when i(vq_xa2)=0 fall=last
 meas dc flip_xa3 when i(vq_xa3)=0 fall=last

@@ -154,15 +154,33 @@ Neighbour flip level measured on the neighbours
 -----------------------------------------------
 
 The flip level of a neighbour used to come from a replica cell, a separate
-mismatch draw (finding L1). pair_write now pulls each written column's
-drooping rail through 1 Ohm after the transient and sweeps it in DC, so each
-neighbour's flip level is found on its own devices. A transient ramp of the
-rail was tried first and rejected: at ss_cold a neighbour's Q could not
-follow the rail through I1's pull-down, which is deep in subthreshold near
-the flip, so no neighbour flipped even at 0.6 V. The DC sweep at first lost
-its operating point at ss_cold with the pulse generator's chain in the
-circuit. The timing path now has a supply of its own, which the sweep
-switches off, so its outputs sit at their idle levels.
+mismatch draw (finding L1). The first repair pulled each written column's
+drooping rail through 1 Ohm after the transient and swept it in DC, taking a
+neighbour's Q at the last step before its QB switched. That sweep was not a
+measurement. With the same sample, a change of vntol or of the linear
+solver moved some neighbours' switch points from a VGND of 0.33 V to
+0.38 V, and a transient ramp of the same rail up to 0.7 V at ss_cold flipped
+no neighbour at all: Q stops about a threshold below QB, where I1's
+pull-down (or pull-up, for a held 1) can pass no more of the rail, and never
+reaches I2's trip point. The held state does not fold under rail droop
+alone, so each DC switch was Newton jumping to the other state, and the
+figure depended on the solver. Three samples at ss_cold also lost the
+sweep's operating point.
+
+pair_write now holds each written column's drooping rail at the extreme
+that the write reached and sweeps each held neighbour's Q through a 0 V
+source in DC, with every other cell held at its state through 1 Ohm. The
+source's current is the cell's restoring current, and it changes sign at the
+cell's unstable point, the Q level beyond which the neighbour flips. With Q
+forced, every step has one solution. Two transient forms were tried and
+dropped: a continuous ramp of Q read the capacitive and Miller currents as
+restoring current and put the flip level 37 to 73 mV high at ss_cold, and a
+staircase of 5 ns steps was still 45 to 60 mV off, since QB settles in tens
+of nanoseconds near I2's trip point at 0 C. The sweep's first point still
+fails gmin stepping in about a third of the ss_cold samples, which ngspice
+then solves by source stepping, at about 6 s more CPU. The figure agrees with
+a tight reference run within a few millivolts
+(runs/2026-12-23-pair-write-flip-level.md).
 
 Whole-macro pattern stops on 'timestep too small'
 -------------------------------------------------
@@ -178,3 +196,10 @@ exactly 4.85511 ns under trapezoidal and under Gear integration, and with a
 0.7 ns step cap, so the stop is a point where Newton fails whatever the
 step, not a matter of the integration method. The cause is not found yet,
 and the pattern's rows are pending.
+
+In both the pair_write sample and the pattern at sf_cold, the written cells'
+QB had been pushed past its own rail by I2's gate-drain coupling (above VDD
+writing 1, about 50 mV below ground writing 0) in the steps before the stop.
+A 0.1 ns cap on pair_write's time step removed its stop, and also brought its
+write time within 15 ps of the tight reference, where the 1 ns cap was 90 ps
+off (runs/2026-12-23-pair-write-flip-level.md).
