@@ -27,13 +27,14 @@ END = READ_EDGE + 17
 # within 15 ps and 1 mV, for 5% more CPU.
 STEP_CAP = 0.1
 
-# flip level, a DC sweep after the access: each held neighbour's Q is forced
-# from Q_FROM to Q_TO of the way from its held level to the other, in steps
-# of Q_STEP volts, with its column's drooping rail held at the extreme that
-# the write reached
+# flip level, a second transient slow enough to be a DC sweep: each held
+# neighbour's Q is ramped from Q_FROM to Q_TO of the way from its held level
+# to the other over Q_RAMP_US microseconds, under a step cap of Q_STEP_CAP_US,
+# with its column's drooping rail held at the extreme that the write reached
 Q_FROM = 0.25
 Q_TO = 0.8
-Q_STEP = 0.005
+Q_RAMP_US = 1000.0
+Q_STEP_CAP_US = 5.0
 
 
 def pwl_edges(edges, start):
@@ -100,15 +101,16 @@ xc  {WORD_LINES} preb ws wsb hi hi lo as0 as1 asb0 asb1 snc soc vdd 0 slice
 xd  {WORD_LINES} preb ws wsb lo hi lo as0 as1 asb0 asb1 snd sod vdd 0 slice
 
 * forcing for the flip level, open during the access
-* After the access, each written column's drooping rail (VGND for a held 0,
-* VVDD for a held 1) is held at the extreme that the write reached, and each
-* held neighbour's Q is forced through a 0 V source. The source's current is
-* the cell's restoring current, which changes sign at the unstable point of
-* the cell: the Q level at which the neighbour loses its state, on its own
-* devices and mismatch draw. Forcing Q leaves one solution at every step,
-* where a sweep of the rails alone let Newton jump between the two states.
+* A second transient holds each written column's drooping rail (VGND for a
+* held 0, VVDD for a held 1) at the extreme that the write reached and ramps
+* each held neighbour's Q through a 0 V source, so slowly that the source's
+* current is the cell's static restoring current. It changes sign at the
+* cell's unstable point: the Q level at which the neighbour loses its state,
+* on its own devices and mismatch draw. With Q forced there is one solution
+* at every step, and the transient starts from the initial conditions where
+* a DC sweep's own operating point failed in some samples.
 vgforce gforce 0 0
-vqsweep q0sweep 0 0
+vqsweep q0sweep 0 pwl(0 {{vdd*{Q_FROM:g}}} {Q_RAMP_US:g}u {{vdd*{Q_TO:g}}})
 bqsweep1 q1sweep 0 v = {{vdd}} - v(q0sweep)
 """
 
@@ -153,22 +155,7 @@ def forcing():
             f"rq_{label} q{old}sweep qf_{label} 1e15",
             f"vq_{label} qf_{label} {instance}.xc{row}.q 0",
         ]
-    for instance, row, value in kept_cells():
-        lines.append(f"rk_{instance}{row} {instance}.xc{row}.q {'vdd' if value else '0'} 1e15")
     return lines
-
-
-def kept_cells():
-    """(instance, row, value) of every other cell, at its value after the write, held during the flip-level sweep."""
-    held = {(instance, row) for instance, row, _ in held_neighbours()}
-    kept = []
-    for instance, states, _ in PAIR_WRITE_STATES:
-        for row in ROWS:
-            if (instance, row) in held:
-                continue
-            value = WRITTEN[instance] if instance in WRITTEN and row == 0 else states[row]
-            kept.append((instance, row, value))
-    return kept
 
 
 def pair_write():
@@ -184,7 +171,7 @@ def pair_write():
     nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xc.vgnd", "xd.vvdd", "xpulse.run"]
     for instance, states, _ in PAIR_WRITE_STATES:
         nodes += [f"{instance}.xc{row}.{node}" for row in ROWS for node in ("q", "qb")]
-    nodes += [f"vq_{instance}{row}#branch" for instance, row, _ in held_neighbours()]
+    nodes += ["q0sweep", "q1sweep"] + [f"vq_{instance}{row}#branch" for instance, row, _ in held_neighbours()]
     lines += ["", "* analysis", ".control"]
     lines += [f"save {' '.join(nodes[start:start + 8])}" for start in range(0, len(nodes), 8)]
     lines += [
@@ -295,22 +282,20 @@ def pair_write():
         ]
     lines += ["alter vgforce dc = 1"]
     lines += [f"alter rq_{instance}{row} 1" for instance, row, _ in held_neighbours()]
-    lines += [f"alter rk_{instance}{row} 1" for instance, row, _ in kept_cells()]
     lines += [
-        "let vdd_v = v(vdd)[0]",
-        f"let q_from = {Q_FROM:g}*vdd_v",
-        f"let q_to = {Q_TO:g}*vdd_v",
-        f"dc vqsweep $&q_from $&q_to {Q_STEP:g}",
+        "* clock and write enable low from the start",
+        "alter @vclk[pwl] = [ 0 0 1 0 ]",
+        "alter @vwe[pwl] = [ 0 0 1 0 ]",
+        f"tran {Q_STEP_CAP_US:g}u {Q_RAMP_US:g}u 0 {Q_STEP_CAP_US:g}u",
     ]
     q_margins = []
     for instance, row, old in held_neighbours():
         label = f"{instance}{row}"
         if old == 0:
-            lines.append(f"meas dc flip_{label} when i(vq_{label})=0 fall=last")
+            lines.append(f"meas tran flip_{label} find v(q0sweep) when i(vq_{label})=0 fall=last")
             q_margins.append(f"(flip_{label} - tran1.peak_{label})")
         else:
-            lines.append(f"meas dc sweep_{label} when i(vq_{label})=0 rise=last")
-            lines.append(f"let flip_{label} = tran1.vdd_v - sweep_{label}")
+            lines.append(f"meas tran flip_{label} find v(q1sweep) when i(vq_{label})=0 rise=last")
             q_margins.append(f"(tran1.peak_{label} - flip_{label})")
     lines += extreme("q_margin", q_margins, False)
     lines += [

@@ -53,15 +53,16 @@ xc  wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi h
 xd  wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb ws wsb lo hi lo as0 as1 asb0 asb1 snd sod vdd 0 slice
 
 * forcing for the flip level, open during the access
-* After the access, each written column's drooping rail (VGND for a held 0,
-* VVDD for a held 1) is held at the extreme that the write reached, and each
-* held neighbour's Q is forced through a 0 V source. The source's current is
-* the cell's restoring current, which changes sign at the unstable point of
-* the cell: the Q level at which the neighbour loses its state, on its own
-* devices and mismatch draw. Forcing Q leaves one solution at every step,
-* where a sweep of the rails alone let Newton jump between the two states.
+* A second transient holds each written column's drooping rail (VGND for a
+* held 0, VVDD for a held 1) at the extreme that the write reached and ramps
+* each held neighbour's Q through a 0 V source, so slowly that the source's
+* current is the cell's static restoring current. It changes sign at the
+* cell's unstable point: the Q level at which the neighbour loses its state,
+* on its own devices and mismatch draw. With Q forced there is one solution
+* at every step, and the transient starts from the initial conditions where
+* a DC sweep's own operating point failed in some samples.
 vgforce gforce 0 0
-vqsweep q0sweep 0 0
+vqsweep q0sweep 0 pwl(0 {vdd*0.25} 1000u {vdd*0.8})
 bqsweep1 q1sweep 0 v = {vdd} - v(q0sweep)
 
 vhold_xa hold_xa 0 0
@@ -136,70 +137,6 @@ rq_xc1 q0sweep qf_xc1 1e15
 vq_xc1 qf_xc1 xc.xc1.q 0
 rq_xd1 q1sweep qf_xd1 1e15
 vq_xd1 qf_xd1 xd.xc1.q 0
-rk_xa0 xa.xc0.q vdd 1e15
-rk_xah0 xah.xc0.q 0 1e15
-rk_xah1 xah.xc1.q vdd 1e15
-rk_xah2 xah.xc2.q 0 1e15
-rk_xah3 xah.xc3.q vdd 1e15
-rk_xah4 xah.xc4.q 0 1e15
-rk_xah5 xah.xc5.q vdd 1e15
-rk_xah6 xah.xc6.q 0 1e15
-rk_xah7 xah.xc7.q vdd 1e15
-rk_xah8 xah.xc8.q 0 1e15
-rk_xah9 xah.xc9.q vdd 1e15
-rk_xah10 xah.xc10.q 0 1e15
-rk_xah11 xah.xc11.q vdd 1e15
-rk_xah12 xah.xc12.q 0 1e15
-rk_xah13 xah.xc13.q vdd 1e15
-rk_xah14 xah.xc14.q 0 1e15
-rk_xah15 xah.xc15.q vdd 1e15
-rk_xb0 xb.xc0.q 0 1e15
-rk_xbh0 xbh.xc0.q vdd 1e15
-rk_xbh1 xbh.xc1.q 0 1e15
-rk_xbh2 xbh.xc2.q vdd 1e15
-rk_xbh3 xbh.xc3.q 0 1e15
-rk_xbh4 xbh.xc4.q vdd 1e15
-rk_xbh5 xbh.xc5.q 0 1e15
-rk_xbh6 xbh.xc6.q vdd 1e15
-rk_xbh7 xbh.xc7.q 0 1e15
-rk_xbh8 xbh.xc8.q vdd 1e15
-rk_xbh9 xbh.xc9.q 0 1e15
-rk_xbh10 xbh.xc10.q vdd 1e15
-rk_xbh11 xbh.xc11.q 0 1e15
-rk_xbh12 xbh.xc12.q vdd 1e15
-rk_xbh13 xbh.xc13.q 0 1e15
-rk_xbh14 xbh.xc14.q vdd 1e15
-rk_xbh15 xbh.xc15.q 0 1e15
-rk_xc0 xc.xc0.q vdd 1e15
-rk_xc2 xc.xc2.q vdd 1e15
-rk_xc3 xc.xc3.q vdd 1e15
-rk_xc4 xc.xc4.q vdd 1e15
-rk_xc5 xc.xc5.q vdd 1e15
-rk_xc6 xc.xc6.q vdd 1e15
-rk_xc7 xc.xc7.q vdd 1e15
-rk_xc8 xc.xc8.q vdd 1e15
-rk_xc9 xc.xc9.q vdd 1e15
-rk_xc10 xc.xc10.q vdd 1e15
-rk_xc11 xc.xc11.q vdd 1e15
-rk_xc12 xc.xc12.q vdd 1e15
-rk_xc13 xc.xc13.q vdd 1e15
-rk_xc14 xc.xc14.q vdd 1e15
-rk_xc15 xc.xc15.q vdd 1e15
-rk_xd0 xd.xc0.q 0 1e15
-rk_xd2 xd.xc2.q 0 1e15
-rk_xd3 xd.xc3.q 0 1e15
-rk_xd4 xd.xc4.q 0 1e15
-rk_xd5 xd.xc5.q 0 1e15
-rk_xd6 xd.xc6.q 0 1e15
-rk_xd7 xd.xc7.q 0 1e15
-rk_xd8 xd.xc8.q 0 1e15
-rk_xd9 xd.xc9.q 0 1e15
-rk_xd10 xd.xc10.q 0 1e15
-rk_xd11 xd.xc11.q 0 1e15
-rk_xd12 xd.xc12.q 0 1e15
-rk_xd13 xd.xc13.q 0 1e15
-rk_xd14 xd.xc14.q 0 1e15
-rk_xd15 xd.xc15.q 0 1e15
 
 * start states
 * written column, 1 over 0, every neighbour at 0
@@ -332,11 +269,11 @@ save xc.xc15.q xc.xc15.qb xd.xc0.q xd.xc0.qb xd.xc1.q xd.xc1.qb xd.xc2.q xd.xc2.
 save xd.xc3.q xd.xc3.qb xd.xc4.q xd.xc4.qb xd.xc5.q xd.xc5.qb xd.xc6.q xd.xc6.qb
 save xd.xc7.q xd.xc7.qb xd.xc8.q xd.xc8.qb xd.xc9.q xd.xc9.qb xd.xc10.q xd.xc10.qb
 save xd.xc11.q xd.xc11.qb xd.xc12.q xd.xc12.qb xd.xc13.q xd.xc13.qb xd.xc14.q xd.xc14.qb
-save xd.xc15.q xd.xc15.qb vq_xa1#branch vq_xa2#branch vq_xa3#branch vq_xa4#branch vq_xa5#branch vq_xa6#branch
-save vq_xa7#branch vq_xa8#branch vq_xa9#branch vq_xa10#branch vq_xa11#branch vq_xa12#branch vq_xa13#branch vq_xa14#branch
-save vq_xa15#branch vq_xb1#branch vq_xb2#branch vq_xb3#branch vq_xb4#branch vq_xb5#branch vq_xb6#branch vq_xb7#branch
-save vq_xb8#branch vq_xb9#branch vq_xb10#branch vq_xb11#branch vq_xb12#branch vq_xb13#branch vq_xb14#branch vq_xb15#branch
-save vq_xc1#branch vq_xd1#branch
+save xd.xc15.q xd.xc15.qb q0sweep q1sweep vq_xa1#branch vq_xa2#branch vq_xa3#branch vq_xa4#branch
+save vq_xa5#branch vq_xa6#branch vq_xa7#branch vq_xa8#branch vq_xa9#branch vq_xa10#branch vq_xa11#branch vq_xa12#branch
+save vq_xa13#branch vq_xa14#branch vq_xa15#branch vq_xb1#branch vq_xb2#branch vq_xb3#branch vq_xb4#branch vq_xb5#branch
+save vq_xb6#branch vq_xb7#branch vq_xb8#branch vq_xb9#branch vq_xb10#branch vq_xb11#branch vq_xb12#branch vq_xb13#branch
+save vq_xb14#branch vq_xb15#branch vq_xc1#branch vq_xd1#branch
 tran 1n 44n 0 0.1n
 let half = v(vdd)[0]/2
 let last = length(time) - 1
@@ -754,122 +691,42 @@ alter rq_xb14 1
 alter rq_xb15 1
 alter rq_xc1 1
 alter rq_xd1 1
-alter rk_xa0 1
-alter rk_xah0 1
-alter rk_xah1 1
-alter rk_xah2 1
-alter rk_xah3 1
-alter rk_xah4 1
-alter rk_xah5 1
-alter rk_xah6 1
-alter rk_xah7 1
-alter rk_xah8 1
-alter rk_xah9 1
-alter rk_xah10 1
-alter rk_xah11 1
-alter rk_xah12 1
-alter rk_xah13 1
-alter rk_xah14 1
-alter rk_xah15 1
-alter rk_xb0 1
-alter rk_xbh0 1
-alter rk_xbh1 1
-alter rk_xbh2 1
-alter rk_xbh3 1
-alter rk_xbh4 1
-alter rk_xbh5 1
-alter rk_xbh6 1
-alter rk_xbh7 1
-alter rk_xbh8 1
-alter rk_xbh9 1
-alter rk_xbh10 1
-alter rk_xbh11 1
-alter rk_xbh12 1
-alter rk_xbh13 1
-alter rk_xbh14 1
-alter rk_xbh15 1
-alter rk_xc0 1
-alter rk_xc2 1
-alter rk_xc3 1
-alter rk_xc4 1
-alter rk_xc5 1
-alter rk_xc6 1
-alter rk_xc7 1
-alter rk_xc8 1
-alter rk_xc9 1
-alter rk_xc10 1
-alter rk_xc11 1
-alter rk_xc12 1
-alter rk_xc13 1
-alter rk_xc14 1
-alter rk_xc15 1
-alter rk_xd0 1
-alter rk_xd2 1
-alter rk_xd3 1
-alter rk_xd4 1
-alter rk_xd5 1
-alter rk_xd6 1
-alter rk_xd7 1
-alter rk_xd8 1
-alter rk_xd9 1
-alter rk_xd10 1
-alter rk_xd11 1
-alter rk_xd12 1
-alter rk_xd13 1
-alter rk_xd14 1
-alter rk_xd15 1
-let vdd_v = v(vdd)[0]
-let q_from = 0.25*vdd_v
-let q_to = 0.8*vdd_v
-dc vqsweep $&q_from $&q_to 0.005
-meas dc flip_xa1 when i(vq_xa1)=0 fall=last
-meas dc flip_xa2 when i(vq_xa2)=0 fall=last
-meas dc flip_xa3 when i(vq_xa3)=0 fall=last
-meas dc flip_xa4 when i(vq_xa4)=0 fall=last
-meas dc flip_xa5 when i(vq_xa5)=0 fall=last
-meas dc flip_xa6 when i(vq_xa6)=0 fall=last
-meas dc flip_xa7 when i(vq_xa7)=0 fall=last
-meas dc flip_xa8 when i(vq_xa8)=0 fall=last
-meas dc flip_xa9 when i(vq_xa9)=0 fall=last
-meas dc flip_xa10 when i(vq_xa10)=0 fall=last
-meas dc flip_xa11 when i(vq_xa11)=0 fall=last
-meas dc flip_xa12 when i(vq_xa12)=0 fall=last
-meas dc flip_xa13 when i(vq_xa13)=0 fall=last
-meas dc flip_xa14 when i(vq_xa14)=0 fall=last
-meas dc flip_xa15 when i(vq_xa15)=0 fall=last
-meas dc sweep_xb1 when i(vq_xb1)=0 rise=last
-let flip_xb1 = tran1.vdd_v - sweep_xb1
-meas dc sweep_xb2 when i(vq_xb2)=0 rise=last
-let flip_xb2 = tran1.vdd_v - sweep_xb2
-meas dc sweep_xb3 when i(vq_xb3)=0 rise=last
-let flip_xb3 = tran1.vdd_v - sweep_xb3
-meas dc sweep_xb4 when i(vq_xb4)=0 rise=last
-let flip_xb4 = tran1.vdd_v - sweep_xb4
-meas dc sweep_xb5 when i(vq_xb5)=0 rise=last
-let flip_xb5 = tran1.vdd_v - sweep_xb5
-meas dc sweep_xb6 when i(vq_xb6)=0 rise=last
-let flip_xb6 = tran1.vdd_v - sweep_xb6
-meas dc sweep_xb7 when i(vq_xb7)=0 rise=last
-let flip_xb7 = tran1.vdd_v - sweep_xb7
-meas dc sweep_xb8 when i(vq_xb8)=0 rise=last
-let flip_xb8 = tran1.vdd_v - sweep_xb8
-meas dc sweep_xb9 when i(vq_xb9)=0 rise=last
-let flip_xb9 = tran1.vdd_v - sweep_xb9
-meas dc sweep_xb10 when i(vq_xb10)=0 rise=last
-let flip_xb10 = tran1.vdd_v - sweep_xb10
-meas dc sweep_xb11 when i(vq_xb11)=0 rise=last
-let flip_xb11 = tran1.vdd_v - sweep_xb11
-meas dc sweep_xb12 when i(vq_xb12)=0 rise=last
-let flip_xb12 = tran1.vdd_v - sweep_xb12
-meas dc sweep_xb13 when i(vq_xb13)=0 rise=last
-let flip_xb13 = tran1.vdd_v - sweep_xb13
-meas dc sweep_xb14 when i(vq_xb14)=0 rise=last
-let flip_xb14 = tran1.vdd_v - sweep_xb14
-meas dc sweep_xb15 when i(vq_xb15)=0 rise=last
-let flip_xb15 = tran1.vdd_v - sweep_xb15
-meas dc flip_xc1 when i(vq_xc1)=0 fall=last
-meas dc sweep_xd1 when i(vq_xd1)=0 rise=last
-let flip_xd1 = tran1.vdd_v - sweep_xd1
+* clock and write enable low from the start
+alter @vclk[pwl] = [ 0 0 1 0 ]
+alter @vwe[pwl] = [ 0 0 1 0 ]
+tran 5u 1000u 0 5u
+meas tran flip_xa1 find v(q0sweep) when i(vq_xa1)=0 fall=last
+meas tran flip_xa2 find v(q0sweep) when i(vq_xa2)=0 fall=last
+meas tran flip_xa3 find v(q0sweep) when i(vq_xa3)=0 fall=last
+meas tran flip_xa4 find v(q0sweep) when i(vq_xa4)=0 fall=last
+meas tran flip_xa5 find v(q0sweep) when i(vq_xa5)=0 fall=last
+meas tran flip_xa6 find v(q0sweep) when i(vq_xa6)=0 fall=last
+meas tran flip_xa7 find v(q0sweep) when i(vq_xa7)=0 fall=last
+meas tran flip_xa8 find v(q0sweep) when i(vq_xa8)=0 fall=last
+meas tran flip_xa9 find v(q0sweep) when i(vq_xa9)=0 fall=last
+meas tran flip_xa10 find v(q0sweep) when i(vq_xa10)=0 fall=last
+meas tran flip_xa11 find v(q0sweep) when i(vq_xa11)=0 fall=last
+meas tran flip_xa12 find v(q0sweep) when i(vq_xa12)=0 fall=last
+meas tran flip_xa13 find v(q0sweep) when i(vq_xa13)=0 fall=last
+meas tran flip_xa14 find v(q0sweep) when i(vq_xa14)=0 fall=last
+meas tran flip_xa15 find v(q0sweep) when i(vq_xa15)=0 fall=last
+meas tran flip_xb1 find v(q1sweep) when i(vq_xb1)=0 rise=last
+meas tran flip_xb2 find v(q1sweep) when i(vq_xb2)=0 rise=last
+meas tran flip_xb3 find v(q1sweep) when i(vq_xb3)=0 rise=last
+meas tran flip_xb4 find v(q1sweep) when i(vq_xb4)=0 rise=last
+meas tran flip_xb5 find v(q1sweep) when i(vq_xb5)=0 rise=last
+meas tran flip_xb6 find v(q1sweep) when i(vq_xb6)=0 rise=last
+meas tran flip_xb7 find v(q1sweep) when i(vq_xb7)=0 rise=last
+meas tran flip_xb8 find v(q1sweep) when i(vq_xb8)=0 rise=last
+meas tran flip_xb9 find v(q1sweep) when i(vq_xb9)=0 rise=last
+meas tran flip_xb10 find v(q1sweep) when i(vq_xb10)=0 rise=last
+meas tran flip_xb11 find v(q1sweep) when i(vq_xb11)=0 rise=last
+meas tran flip_xb12 find v(q1sweep) when i(vq_xb12)=0 rise=last
+meas tran flip_xb13 find v(q1sweep) when i(vq_xb13)=0 rise=last
+meas tran flip_xb14 find v(q1sweep) when i(vq_xb14)=0 rise=last
+meas tran flip_xb15 find v(q1sweep) when i(vq_xb15)=0 rise=last
+meas tran flip_xc1 find v(q0sweep) when i(vq_xc1)=0 fall=last
+meas tran flip_xd1 find v(q1sweep) when i(vq_xd1)=0 rise=last
 let q_margin = (flip_xa1 - tran1.peak_xa1)
 let q_margin = (q_margin + (flip_xa2 - tran1.peak_xa2) - abs(q_margin - (flip_xa2 - tran1.peak_xa2)))/2
 let q_margin = (q_margin + (flip_xa3 - tran1.peak_xa3) - abs(q_margin - (flip_xa3 - tran1.peak_xa3)))/2
