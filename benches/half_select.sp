@@ -1,5 +1,11 @@
 * half_select: one write beside a half-selected column of each pair
 
+* solver
+* At ss, 0 C and 1.32 V the operating point failed every gmin and source
+* stepping, with every node at NaN. A 1 TOhm shunt on each node lets dynamic
+* gmin stepping converge, and adds under 1.5 pA a node.
+.option rshunt=1e12
+
 * supplies
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}

@@ -168,19 +168,18 @@ figure depended on the solver. Three samples at ss_cold also lost the
 sweep's operating point.
 
 pair_write now holds each written column's drooping rail at the extreme
-that the write reached and sweeps each held neighbour's Q through a 0 V
-source in DC, with every other cell held at its state through 1 Ohm. The
-source's current is the cell's restoring current, and it changes sign at the
-cell's unstable point, the Q level beyond which the neighbour flips. With Q
-forced, every step has one solution. Two transient forms were tried and
-dropped: a continuous ramp of Q read the capacitive and Miller currents as
-restoring current and put the flip level 37 to 73 mV high at ss_cold, and a
-staircase of 5 ns steps was still 45 to 60 mV off, since QB settles in tens
-of nanoseconds near I2's trip point at 0 C. The sweep's first point still
-fails gmin stepping in about a third of the ss_cold samples, which ngspice
-then solves by source stepping, at about 6 s more CPU. The figure agrees with
-a tight reference run within a few millivolts
-(runs/2026-12-23-pair-write-flip-level.md).
+that the write reached and ramps each held neighbour's Q through a 0 V
+source, in a second transient 1 ms long, so slowly that the source's current
+is the cell's static restoring current. It changes sign at the cell's
+unstable point, the Q level beyond which the neighbour flips. With Q forced,
+every step has one solution. Three other forms were dropped. A DC sweep of Q
+gave the same levels within 0.4 mV, but its first point failed gmin stepping
+in about a third of the ss_cold samples and source stepping as well in 2 of
+60, while the transient starts from the initial conditions. A ramp of Q over
+200 ns read the capacitive and Miller currents as restoring current and put
+the flip level 73 mV high at ss_cold, and a staircase of 5 ns steps was still
+45 to 60 mV off, since QB settles in tens of nanoseconds near I2's trip point
+at 0 C (runs/2026-12-23-pair-write-flip-level.md).
 
 Whole-macro pattern stops on 'timestep too small'
 -------------------------------------------------

@@ -28,24 +28,26 @@ each switch of the DC sweep was Newton jumping to the other state.
 ## Flip level with Q forced
 
 Each held neighbour's Q is forced through a 0 V source, with the written
-columns' drooping rails held at the write's extreme and every other cell held
-at its state through 1 Ohm; the flip level is the Q at which the source's
-current changes sign. Forms tried on ss_cold sample 1 and 8 (flip level of
-xa1 and xb1 in volts of Q):
+columns' drooping rails held at the write's extreme; the flip level is the Q
+at which the source's current changes sign. Forms tried on ss_cold samples 1
+and 8 (flip level in volts of Q):
 
-| Form | xa1 (s1) | xb1 (s1) | xa1 (s8) | Result |
-|---|---|---|---|---|
-| DC sweep of Q, 5 mV steps | 0.401 | 0.400 | 0.393 | kept |
-| transient ramp of Q, 200 ns | | | 0.466 | capacitive current, 73 mV high |
-| transient ramp of Q, 800 ns | | | 0.430 | 37 mV high |
-| staircase of Q, 5 ns steps, 1 ns cap | 0.461 | 0.355 | 0.440 | QB not settled, 45 to 60 mV off |
-| staircase, 0.25 ns cap | 0.461 | 0.355 | | same, so not the step cap |
+| Form | xa1 (s1) | xa2 (s1) | xb1 (s1) | xa1 (s8) | Result |
+|---|---|---|---|---|---|
+| DC sweep of Q, 5 mV steps, every other cell held through 1 Ohm | 0.4012 | 0.3900 | 0.4000 | 0.393 | operating point fails in some samples |
+| transient ramp of Q, 200 ns | | | | 0.466 | capacitive current, 73 mV high |
+| transient ramp of Q, 800 ns | | | | 0.430 | 37 mV high |
+| staircase of Q, 5 ns steps, 1 ns cap | 0.461 | 0.441 | 0.355 | 0.440 | QB not settled, 45 to 60 mV off |
+| staircase, 0.25 ns cap | 0.461 | 0.441 | 0.355 | | same, so not the step cap |
+| transient ramp of Q, 1 ms, 5 us cap (kept) | 0.4013 | 0.3895 | 0.3997 | | within 0.4 mV of the DC sweep |
 
-The DC sweep's first point fails dynamic and true gmin stepping in some
-samples, while an `op` of the same circuit converges; ngspice then solves it
-by source stepping. That happened in 6 of the first 15 ss_cold samples, each
-time completed, at about 6 s more CPU. Without every other cell held, the
-same first point failed source stepping too (ss_cold sample 1).
+The DC sweep's first point failed dynamic and true gmin stepping in some
+samples while an `op` of the same circuit at the same point converged.
+ngspice then solved it by source stepping in 6 of the first 15 ss_cold
+samples, and failed in 2 of 60 (ss_cold samples 13 and 16,
+`signoff sim signoff/ilistor.toml pair_write --corner ss_cold,sf_cold`).
+The 1 ms transient ramp starts from the initial conditions and finished both
+(flip level of xa1 0.3889 and 0.3973 V).
 
 ## Accuracy against a reference
 
