@@ -150,6 +150,12 @@ to a transient operating point without an error, every bench that starts
 from a stored state checks each cell and the pulse generator at its first
 time point and counts a miss as an error.
 
+At the crossing of ss, 0 C and 1.32 V, half_select's operating point failed
+dynamic gmin, true gmin and source stepping, and the transient fallback ended
+with every node at NaN. A 1 TOhm shunt from each node to ground
+(`.option rshunt=1e12`) lets dynamic gmin stepping converge there, with 0
+errors, and adds under 1.5 pA to any node, so the bench carries it.
+
 Neighbour flip level measured on the neighbours
 -----------------------------------------------
 
