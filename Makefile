@@ -54,11 +54,23 @@ layout_png: layout
 	$(PYTHON_EXE) layout/draw_png.py
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-CROSS_BENCHES := snm_read snm_hold bitline_current pair_write half_select wl_timing control_path
+# Every crossing runs even when an earlier one fails, and the target fails at
+# the end if any did. wl_timing is left out, as its crossings are recorded
+# already.
+CROSS_BENCHES := snm_read snm_hold bitline_current pair_write half_select control_path
+CROSS_HOLD_BENCHES := snm_hold standby
+CROSSINGS := ss_0c_1v32:ss_cold:vdd=1.32 ff_85c_0v75:ff_hot:vdd=0.75 sf_85c:sf_cold:temp=85 fs_0c:fs_hot:temp=0
+CROSS_HOLD := ff_85c_0v60:ff_hot:vdd=0.6
 crossings: decks
-	mkdir -p build/crossings
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss_cold --at vdd=1.32 --samples 0 --out build/crossings/ss_0c_1v32 | tee build/crossings/ss_0c_1v32.log
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff_hot --at vdd=0.75 --samples 0 --out build/crossings/ff_85c_0v75 | tee build/crossings/ff_85c_0v75.log
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) snm_hold standby --corner ff_hot --at vdd=0.6 --samples 0 --out build/crossings/ff_85c_0v60 | tee build/crossings/ff_85c_0v60.log
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner sf_cold --at temp=85 --samples 0 --out build/crossings/sf_85c | tee build/crossings/sf_85c.log
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner fs_hot --at temp=0 --samples 0 --out build/crossings/fs_0c | tee build/crossings/fs_0c.log
+	@mkdir -p build/crossings
+	@set -o pipefail; failed=""; \
+	for crossing in $(CROSSINGS) $(CROSS_HOLD); do \
+	  IFS=: read -r name corner at <<< "$$crossing"; \
+	  benches="$(CROSS_BENCHES)"; \
+	  if [ $$crossing = $(CROSS_HOLD) ]; then benches="$(CROSS_HOLD_BENCHES)"; fi; \
+	  echo "crossings: $$name, $$benches"; \
+	  $(SIGNOFF) sim $(CONFIG) $$benches --corner $$corner --at $$at --samples 0 -j 2 --out build/crossings/$$name 2>&1 \
+	    | tee build/crossings/$$name.log || failed="$$failed $$name"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: failed at$$failed"; exit 1; fi; \
+	echo "crossings: no run failed"
