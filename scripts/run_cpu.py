@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""CPU of each bench's runs, read from ngspice's analysis time in the run logs"""
+"""Analysis time of each bench's runs, from the run logs
+
+ngspice's 'Total analysis time' is close to the run's CPU time on an idle
+machine and above it under load, so a table of it bounds the CPU from above.
+"""
 
 import re
 import sys
@@ -24,7 +28,7 @@ def bench_times(root):
 
 
 def main(argv):
-    """Print a table of runs, CPU seconds and the longest run for each bench."""
+    """Print a table of runs, analysis seconds and the longest run for each bench."""
     if len(argv) != 1:
         print("usage: run_cpu.py build/signoff/NAME")
         return 2
@@ -34,7 +38,7 @@ def main(argv):
         return 1
     total = 0.0
     untimed = 0
-    print("| Bench | Runs | CPU seconds | Longest run (s) | Runs without a time |")
+    print("| Bench | Runs | Analysis seconds | Longest run (s) | Runs without a time |")
     print("|---|---|---|---|---|")
     for bench, runs in bench_times(root).items():
         seconds = [value for _, value in runs if value is not None]
