@@ -51,9 +51,11 @@ The 1 ms transient ramp starts from the initial conditions and finished both
 
 ## Accuracy against a reference
 
-Reference: the same deck with Gear integration, reltol 1e-5 and a 10 ps
-step cap. Deck: trapezoidal, reltol 1e-4, 0.1 ns step cap (commit of this
-record).
+Reference: the same deck with Gear integration, reltol 1e-5, a 10 ps step
+cap in the access and a 1 us cap in the flip-level ramp. Deck: trapezoidal,
+reltol 1e-4, 0.1 ns and 5 us caps (commit 7e4943f). The flip level of the
+deck's ramp agrees with the DC sweep of the same sample within 0.4 mV
+(above).
 
 | Figure | tt sample 1, deck | reference | ss_cold sample 8, deck | reference |
 |---|---|---|---|---|
@@ -63,7 +65,7 @@ record).
 | lat_width_ns | 4.0485 | 4.0503 (-1.8 ps) | 5.5417 | 5.5424 (-0.7 ps) |
 | lat_peak_pct | 103.04 | 103.29 (-1.9 mV) | 103.93 | 104.24 (-2.3 mV) |
 | neighbour_margin_mv | 510.67 | 507.87 (+2.8 mV) | 528.91 | 527.87 (+1.0 mV) |
-| neighbour_q_margin_mv | 143.32 | 140.95 (+2.4 mV) | 176.33 | 175.40 (+0.9 mV) |
+| neighbour_q_margin_mv | 143.72 | 141.39 (+2.3 mV) | 176.59 | 176.03 (+0.6 mV) |
 
 With the former 1 ns step cap (40 ns bench period, ss_cold sample 8), the
 write time was 90 ps and a neighbour's peak Q 13 mV from the reference; caps
