@@ -120,11 +120,12 @@ its runs repeated. Each finding is covered as below.
        and came from a replica cell's trip point. I2 was resized to raise its
        trip point and double its gate area, the gate's PMOS widened, and WLB
        is asserted on writes only.
-     - pair_write now finds each neighbour's flip level on its own devices
-       by a forced-rail DC sweep. The rows neighbour_flip_margin_mean and
-       neighbour_flip_margin_spread hold it above zero; the goal
-       neighbour_flip_margin_4sigma_30mv holds it at 30 mV and is pending at
-       18.6 mV (sf_cold, runs/2026-12-22-pair-write-mismatch.md).
+     - pair_write now finds each neighbour's flip level on its own devices,
+       as the Q at which its restoring current changes sign with its rail
+       held at the write's extreme. The rows neighbour_flip_margin_mean and
+       neighbour_flip_margin_spread hold it above zero at mean minus 4 sigma,
+       and the goal neighbour_flip_margin_4sigma_30mv at 30 mV; it is
+       71.4 mV (fs_hot, runs/2026-12-23-pair-write-mismatch.md).
    * - L2
      - serious
      - The pulse generator's idle state rested on a loop through its own

@@ -36,35 +36,39 @@ by letting one of its rails droop. Every circuit is SPICE on sg13_lv devices.
 
 Every figure below names the run that made it, recorded under runs/. The
 macro's figures are simulated with the drawn slice extracted (capacitance
-only) and the other blocks as schematics, except the three DC rows, whose
-benches use the cell and the column rails as schematics. Mismatch rows use 30
-fixed-seed samples at each corner, at 0 and 85 C where the row asks for both.
-Open rows and unbuilt parts are listed in signoff/pending. No clean-clone CI
-run of the final commit was made in this session.
+only) and the other blocks as schematics. snm_read and snm_hold use the cell
+and the column rails as schematics; bitline_current and pair_write use the
+extracted slice. Mismatch rows use 30 fixed-seed samples at each corner, at 0
+and 85 C where the row asks for both. Open rows and unbuilt parts are listed
+in signoff/pending.
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|
 | Whole-macro pattern, tt and every corner | 0 errors | 0 at tt, fs_hot and ff_hot (0.75 V) under Gear; stops on 'timestep too small' during a write at ss_cold and sf_cold | tt met; every corner missed, pending | runs/2026-12-22-pattern-gear.md |
 | Read access, clock to latched data, 0.75 V (extracted slice) | at most 20 ns | 11.48 ns (ss_cold) | met | runs/2026-12-22-ci-clean-clone.md |
-| Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.2 ns (ss_cold: 4.28 ns mean, 0.24 ns sigma) over the finished samples | pending: 4 of 150 runs lose their operating point or time step, which voids every pair_write row | runs/2026-12-22-pair-write-mismatch.md, runs/2026-12-22-ci-clean-clone.md |
-| Unaccessed cells flipped by a write | 0 | 0 in every finished sample | pending with the other pair_write rows | runs/2026-12-22-pair-write-mismatch.md |
-| Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 442 mean (ff_hot, 85 C), 0.098 spread (fs_hot, 0 C) | met (schematic) | runs/2026-12-22-cell-resize.md |
+| Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.39 ns (ss_cold: 4.42 ns mean, 0.242 ns sigma) | met | runs/2026-12-23-pair-write-mismatch.md |
+| Unaccessed cells flipped by a write | 0 | 0 in all 150 samples | met | runs/2026-12-23-pair-write-mismatch.md |
+| Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 442 mean (ff_hot, 85 C), 0.098 spread (fs_hot, 0 C) | met | runs/2026-12-22-cell-resize.md |
 | Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 199 mV mean, 0.042 spread (fs_hot) | met (schematic) | runs/2026-12-22-cell-resize.md |
 | Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 210 mV mean, 0.026 spread (ff_hot, fs_hot) | met (schematic) | runs/2026-12-22-cell-resize.md |
 | Standby current, 0.6 V, ff_hot, HOLD | at most 2 uA | 1.286 uA (array all 0), without the March C- engine | met | runs/2026-12-22-ci-clean-clone.md |
 | Energy per access, 64 accesses, tt | at most 1 pJ | 0.701 pJ | met | runs/2026-12-22-pattern-gear.md |
 | Drawn slice: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match, 4.58 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-22-slice.md |
-| Neighbour flip margin, mean minus 4 sigma (project row) | above 0, aimed at 30 mV | 37.7 mV (sf_cold) over the finished samples of the clean-clone run | pending with the other pair_write rows | runs/2026-12-22-pair-write-mismatch.md |
-| Read slack, mean minus 4 sigma (project row) | above 0 | 0.46 ns (sf_cold: 1.54 ns mean, 0.27 ns sigma) over the finished samples | pending with the other pair_write rows | runs/2026-12-22-pair-write-mismatch.md |
+| Neighbour flip margin, mean minus 4 sigma (project rows) | above 0, aimed at 30 mV | 71.4 mV (fs_hot: 110.3 mV mean, 0.088 spread) | met | runs/2026-12-23-pair-write-mismatch.md |
+| Read slack, mean minus 4 sigma (project rows) | above 0 | 0.32 ns (sf_cold: 1.45 ns mean, 0.194 spread) | met | runs/2026-12-23-pair-write-mismatch.md |
+| Latch pulse width and peak, every sample (project rows) | at least 1.0 ns, 90 % of VDD | 3.21 ns, 101 % (ff_hot) | met | runs/2026-12-23-pair-write-mismatch.md |
 | Half-selected columns on a write (project row) | 0 errors | 0 at every corner | met | runs/2026-12-22-ci-clean-clone.md |
 | Power-up, seeded random sequence (project rows) | 0 errors | 0 at every corner; 0 at tt and ss_cold | met | runs/2026-12-22-ci-clean-clone.md |
 | Model agreement, 2 kb yield (stretch), March C- rows | | the model and the engine are not built | pending | |
 
-The pair_write figures come from a run in which 5 of 150 samples lost the
-operating point of the flip-level sweep. The sweep step was halved after it,
-which let the one sample that was rerun finish. The settings of the whole-macro
-decks were compared with a tight-tolerance reference in
-runs/2026-12-22-macro-cost.md.
+Every bench's settings were checked against a tight reference run of the
+same deck (Gear integration, reltol 1e-5, a 10 ps step cap). pair_write's
+figures are within 20 ps and 2.8 mV of it, read_access's access time within
+40 ps, and the pattern's energy within 0.3 %
+(runs/2026-12-23-pair-write-flip-level.md, runs/2026-12-22-macro-cost.md).
+Each block's shortest bench was also run once at the crossings of the supply
+and temperature ranges, with every figure within its rows
+(doc/crossings.rst).
 
 ## Quick start
 
@@ -158,8 +162,11 @@ droop and code 3 the deepest.
 The 15 other cells of a written column are the design's limit. A neighbour
 holding the old value has its Q on the drooping rail, so the rail must stop
 below the level at which a neighbour flips. The bench pair_write measures that
-margin in two ways, and covers a column with one neighbour at the old value
-and 14 at the new one, whose rail rises faster.
+margin in two ways: the least V(QB) - V(Q) of each neighbour during the
+write, and the Q level at which each neighbour's restoring current changes
+sign with its rail held at the write's extreme, less its peak Q during the
+write. It covers a column with one neighbour at the old value and 14 at the
+new one, whose rail rises faster.
 
 ### Timing
 
@@ -190,7 +197,7 @@ cross the column run its full width, so slices abut side by side.
 | spice/ | one block a file: bitcell, slice (with column_rails), row_decoder, pulse_gen, control, latch, and the top level ilistor |
 | benches/ | ngspice decks; the whole-macro decks and their include files are written by benches/make_decks.py, and pair_write by benches/make_pair.py |
 | layout/ | the slice's layout script and the script that draws its picture |
-| scripts/ | the noise-margin extractor run after the SNM decks |
+| scripts/ | the noise-margin extractor run after the SNM decks, and run_cpu.py, which tables the analysis time of a sign-off folder's runs |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review table, the design notes and the crossing runs |
 | runs/ | records of the runs behind the figures |
