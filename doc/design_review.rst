@@ -95,9 +95,9 @@ one was made.
      - moderate
      - V(QB) - V(Q) is not linear in mismatch and overstates the distance to
        a flip.
-     - pair_write also prints neighbour_q_margin_mv, the Q level at which a
-       replica neighbour loses its state under its own swept rail less the
-       neighbours' peak Q; the rows neighbour_flip_margin_mean and
+     - pair_write also prints neighbour_q_margin_mv, the Q level at which
+       each neighbour loses its state with its rail held at the write's
+       extreme, less its own peak Q; the rows neighbour_flip_margin_mean and
        neighbour_flip_margin_spread hold it above zero at mean minus 4 sigma.
 
 Review of the first landed macro
