@@ -44,7 +44,7 @@ in signoff/pending.
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|
-| Whole-macro pattern, tt and every corner | 0 errors | 0 at tt, fs_hot and ff_hot (0.75 V) under Gear; stops on 'timestep too small' during a write at ss_cold and sf_cold | tt met; every corner missed, pending | runs/2026-12-22-pattern-gear.md |
+| Whole-macro pattern, tt and every corner | 0 errors | 0 at tt and fs_hot under Gear; stops on 'timestep too small' at ss_cold and sf_cold during a write and at ff_hot (1.32 V) during a read | tt met; every corner missed, pending | runs/2026-12-22-pattern-gear.md, runs/2026-12-23-pattern-ff-hot-1v32.md |
 | Read access, clock to latched data, 0.75 V (extracted slice) | at most 20 ns | 11.48 ns (ss_cold) | met | runs/2026-12-22-ci-clean-clone.md |
 | Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.39 ns (ss_cold: 4.42 ns mean, 0.242 ns sigma) | met | runs/2026-12-23-pair-write-mismatch.md |
 | Unaccessed cells flipped by a write | 0 | 0 in all 150 samples | met | runs/2026-12-23-pair-write-mismatch.md |
