@@ -40,7 +40,9 @@ only) and the other blocks as schematics. snm_read and snm_hold use the cell
 and the column rails as schematics; bitline_current and pair_write use the
 extracted slice. Mismatch rows use 30 fixed-seed samples at each corner, at 0
 and 85 C where the row asks for both. Open rows and unbuilt parts are listed
-in signoff/pending.
+in signoff/pending. The clean-clone CI run of commit b331a4c
+(runs/2026-12-23-ci-clean-clone.md) gave SIGNOFF OPEN for the macro and
+SIGNOFF PASS for the drawn slice, in 267 CPU-minutes.
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|
@@ -52,7 +54,8 @@ in signoff/pending.
 | Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 199 mV mean, 0.042 spread (fs_hot) | met (schematic) | runs/2026-12-22-cell-resize.md |
 | Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 210 mV mean, 0.026 spread (ff_hot, fs_hot) | met (schematic) | runs/2026-12-22-cell-resize.md |
 | Standby current, 0.6 V, ff_hot, HOLD | at most 2 uA | 1.286 uA (array all 0), without the March C- engine | met | runs/2026-12-22-ci-clean-clone.md |
-| Energy per access, 64 accesses, tt | at most 1 pJ | 0.701 pJ | met | runs/2026-12-22-pattern-gear.md |
+| Energy per access, 64 accesses, tt | at most 1 pJ | 0.701 pJ | met | runs/2026-12-23-ci-clean-clone.md |
+| Pattern at 0.65 V, tt (stretch) | 0 errors | 0 (0.527 pJ an access) | met | runs/2026-12-23-ci-clean-clone.md |
 | Drawn slice: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match, 4.58 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-22-slice.md |
 | Neighbour flip margin, mean minus 4 sigma (project rows) | above 0, aimed at 30 mV | 71.4 mV (fs_hot: 110.3 mV mean, 0.088 spread) | met | runs/2026-12-23-pair-write-mismatch.md |
 | Read slack, mean minus 4 sigma (project rows) | above 0 | 0.32 ns (sf_cold: 1.45 ns mean, 0.194 spread) | met | runs/2026-12-23-pair-write-mismatch.md |
