@@ -83,7 +83,8 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on
 the pending list, signoff/pending.
 
 Run the whole-macro write and read pattern at the typical corner and 0.75 V
-(a few minutes, with a progress line a minute):
+(about 28 minutes of CPU at tt, runs/2026-12-22-macro-cost.md, with a progress line a minute;
+not rerun on a fresh clone of the final commit):
 
 ```
 python3 -m pip install -r requirements.txt && make pattern
