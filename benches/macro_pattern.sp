@@ -6,6 +6,7 @@
 .include include/macro_pins.inc
 .include include/macro_pattern_stimulus.inc
 .include include/macro_pattern_state.inc
+.include include/macro_pattern_pacing.inc
 
 * solver
 * At KLU's default pivot threshold (1e-3), quiet nodes carried about 10 uV of
@@ -16,8 +17,6 @@
 * the step grew after an access, and at 0.65 V the ringing ended the run the
 * same way. A little damping (xmu 0.45, where 0.5 is pure trapezoidal) stops it.
 .option klu pivrel=0.01 vntol=1e-5 xmu=0.45
-* Gear integration for the long pattern
-.option method=gear
 
 * supplies
 * The pin drivers have their own supply, so the macro's energy is taken alone.
@@ -33,22 +32,7 @@ xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
 .control
 * The state file saves RUN and the cells.
 save vdd vdd#branch q0 q1 q2 q3 q4 q5 q6 q7
-stop when time > 650n
 tran 0.5n 2700n 0 2n
-let reached = floor(time[length(time) - 1]*1e9)
-echo "progress: macro_pattern at $&reached ns of 2700 ns"
-delete all
-stop when time > 1290n
-resume
-let reached = floor(time[length(time) - 1]*1e9)
-echo "progress: macro_pattern at $&reached ns of 2700 ns"
-delete all
-stop when time > 2050n
-resume
-let reached = floor(time[length(time) - 1]*1e9)
-echo "progress: macro_pattern at $&reached ns of 2700 ns"
-delete all
-resume
 .include include/macro_pattern_checks.inc
 print start_errors
 print read_errors cell_errors errors

@@ -207,22 +207,6 @@ def read_checks(reads):
     return lines
 
 
-def progress(bench, end, marks, step):
-    """The transient in parts, with a line between them that a long run's log shows.
-
-    Each line gives the time that the transient has reached, which stays put
-    once a run has stopped on an error.
-    """
-    lines = [f"stop when time > {marks[0]:g}n", f"tran 0.5n {end:g}n 0 {step}"]
-    for index in range(len(marks)):
-        lines += ["let reached = floor(time[length(time) - 1]*1e9)",
-                  f'echo "progress: {bench} at $&reached ns of {end:g} ns"', "delete all"]
-        if index + 1 < len(marks):
-            lines.append(f"stop when time > {marks[index + 1]:g}n")
-        lines.append("resume")
-    return lines
-
-
 def access_inputs(accesses):
     """Pin levels for accesses (edge index, kind, address, data), each set at the clock's fall before its edge."""
     inputs = {pin: [(0.0, 0)] for pin in PINS_IN}
@@ -245,17 +229,51 @@ def contents_state(contents):
     return lambda column, row: (contents[2 * row + (column & 1)] >> (column >> 1)) & 1
 
 
-# The 64-access pattern stopped on 'timestep too small' under trapezoidal
-# integration, damped or not, at every corner of one clean-clone run, during a
-# write. It runs Gear integration, under which the first landing's pattern
-# passed at all five corners.
-PATTERN_SOLVER = SOLVER + ["* Gear integration for the long pattern", ".option method=gear"]
+# Access pacing
+PACE_FREQUENCY = 400e6
+PACE_WINDOWS = ((1.5, 9.5), (21.0, 26.0))
+PACE_RAMP = 0.5
 
 
-def macro_deck(title, notes, bench, supply, saves, analysis, prints, solver=SOLVER):
+def pacing(bench, edges, end):
+    """Step pacer lines, a sine and a cosine on 1 pF each, enveloped to PACE_WINDOWS after each edge (ns)."""
+    points, last = [(0.0, 0)], 0.0
+    for time in edges:
+        for start, stop in PACE_WINDOWS:
+            if time + start - PACE_RAMP <= last:
+                raise ValueError(f"pacing window at {time + start:g} ns overlaps the one before")
+            points += [(time + start - PACE_RAMP, 0), (time + start, 1), (time + stop, 1), (time + stop + PACE_RAMP, 0)]
+            last = time + stop + PACE_RAMP
+    # The B-source PWL continues its last slope, so the envelope ends on a flat segment.
+    points.append((max(last, end) + 100, 0))
+    envelope = "pwl(time, " + ", ".join(f"{time:g}n,{level}" for time, level in points) + ")"
+    omega = f"{6.283185307 * PACE_FREQUENCY:.9g}"
+    return "\n".join([
+        generated(f"Step pacer of {bench}"),
+        "",
+        "* A written cell, a read latch or a control flop regenerates after a clock",
+        "* edge. A time step near its time constant makes the Newton matrix near",
+        "* singular, an iterate runs off to millions of volts and PSP returns NaN.",
+        "* ngspice restarts each smaller step from that iterate, so the run ends on",
+        "* 'timestep too small'. Two loads on their own nodes, driven only from 1.5 ns",
+        "* to 9.5 ns after each access's rising edge and from 1 ns to 6 ns after its",
+        "* falling edge, hold the step there at or below about 0.15 ns through their",
+        "* truncation error. Nothing of the macro or its drivers connects to them.",
+        "",
+        "* sine and cosine, so that one bounds the step where the other's third derivative is zero",
+        f"bpace_sin pace_sin 0 v = 0.1*sin({omega}*time)*{envelope}",
+        f"bpace_cos pace_cos 0 v = 0.1*cos({omega}*time)*{envelope}",
+        "* 1 pF at 0.1 V draws far more than abstol, so the relative tolerance sets the step",
+        "cpace_sin pace_sin 0 1p",
+        "cpace_cos pace_cos 0 1p",
+    ]) + "\n"
+
+
+def macro_deck(title, notes, bench, supply, saves, analysis, prints, paced=False):
     """A short whole-macro deck around its generated stimulus, state and checks."""
+    includes = ["stimulus", "state"] + (["pacing"] if paced else [])
     lines = [title, NOTICE, *notes, "", ".include ../spice/ilistor.sp", ".include include/macro_pins.inc",
-             f".include include/{bench}_stimulus.inc", f".include include/{bench}_state.inc", "", *solver, "",
+             *[f".include include/{bench}_{part}.inc" for part in includes], "", *SOLVER, "",
              "* supplies", "* The pin drivers have their own supply, so the macro's energy is taken alone.",
              f"vdd vdd 0 {supply}", f"vdrv vdrv 0 {supply}", "", "* macro", *macro_instance(), "",
              ".control", "* The state file saves RUN and the cells.", "save " + " ".join(saves),
@@ -312,13 +330,15 @@ def macro_pattern(writes=32, holds=3, reads=32):
         f"let energy_pj = -vdd[0]*(charge_write + charge_read)/{writes + reads}*1e12",
     ]
 
-    marks = [edge(writes // 2), edge(writes), edge(writes + holds + reads // 2)]
+    # One transient, without stop and resume, since ngspice hits no source
+    # breakpoint after a resume and then steps across the input edges.
     deck = macro_deck(f"* ilistor whole-macro pattern: {writes} writes, hold at 0.6 V, {reads} reads",
                       ["* Every cell starts at the opposite of the data written over it."], bench, supply,
-                      ["vdd", "vdd#branch"] + [f"q{bit}" for bit in range(8)], progress(bench, end, marks, MAX_STEP),
-                      ["print start_errors", "print read_errors cell_errors errors", "print energy_pj"], PATTERN_SOLVER)
+                      ["vdd", "vdd#branch"] + [f"q{bit}" for bit in range(8)], [f"tran 0.5n {end:g}n 0 {MAX_STEP}"],
+                      ["print start_errors", "print read_errors cell_errors errors", "print energy_pj"], paced=True)
     return {f"{bench}.sp": deck,
             f"include/{bench}_stimulus.inc": stimulus(bench, inputs),
+            f"include/{bench}_pacing.inc": pacing(bench, [edge(index) for index, _, _, _ in accesses], end),
             f"include/{bench}_state.inc": state_file(bench, "every cell at the opposite of its data", [("xm", start)]),
             f"include/{bench}_checks.inc": "\n".join(checks) + "\n"}
 
@@ -502,9 +522,10 @@ def random_sequence():
     deck = macro_deck(f"* ilistor random access sequence: {count} reads and writes from seed {SEQUENCE_SEED}",
                       ["* The array starts from random contents of the same seed."], bench, "{vdd}",
                       ["vdd"] + [f"q{bit}" for bit in range(8)], [f"tran 0.5n {end:g}n 0 {MAX_STEP}"],
-                      ["print start_errors", "print read_errors cell_errors random_errors"])
+                      ["print start_errors", "print read_errors cell_errors random_errors"], paced=True)
     return {f"{bench}.sp": deck,
             f"include/{bench}_stimulus.inc": "\n".join([generated(f"Stimulus of {bench}"), "", *listing, "", *drive(inputs)]) + "\n",
+            f"include/{bench}_pacing.inc": pacing(bench, [edge(index) for index in range(count)], end),
             f"include/{bench}_state.inc": state_file(bench, f"random contents from seed {SEQUENCE_SEED}", [("xm", contents_state(start))]),
             f"include/{bench}_checks.inc": "\n".join(checks) + "\n"}
 

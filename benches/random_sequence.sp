@@ -6,6 +6,7 @@
 .include include/macro_pins.inc
 .include include/random_sequence_stimulus.inc
 .include include/random_sequence_state.inc
+.include include/random_sequence_pacing.inc
 
 * solver
 * At KLU's default pivot threshold (1e-3), quiet nodes carried about 10 uV of

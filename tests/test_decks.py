@@ -115,25 +115,6 @@ def test_read_checks_sample_q_before_the_next_edge():
         make_decks.read_checks([(2, "r7", 0x100)])
 
 
-def test_progress_stops_at_each_mark_and_resumes_to_the_end():
-    lines = make_decks.progress("bench", 100, [30, 60], "2n")
-    reached = "let reached = floor(time[length(time) - 1]*1e9)"
-    report = 'echo "progress: bench at $&reached ns of 100 ns"'
-    assert lines == [
-        "stop when time > 30n",
-        "tran 0.5n 100n 0 2n",
-        reached,
-        report,
-        "delete all",
-        "stop when time > 60n",
-        "resume",
-        reached,
-        report,
-        "delete all",
-        "resume",
-    ]
-
-
 def test_access_inputs_set_pins_at_the_fall_before_the_edge():
     inputs = make_decks.access_inputs([(1, "write", 0b00011, 0x80)])
     assert inputs["A0"][-1] == (30.0, 1) and inputs["A2"][-1] == (30.0, 0)
@@ -187,3 +168,20 @@ def test_random_sequence_is_fixed_by_its_seed_and_holds_every_case():
     assert len(accesses) == 24
     assert make_decks.missing_cases(start, accesses) == []
     print(f"{sum(kind == 'write' for kind, _, _ in accesses)} writes and {sum(kind == 'read' for kind, _, _ in accesses)} reads")
+
+
+def test_pacing_opens_its_windows_after_each_edge_and_ends_flat():
+    text = make_decks.pacing("bench", [10.0, 50.0], 100.0)
+    ramp = make_decks.PACE_RAMP
+    windows = [(edge + start, edge + stop) for edge in (10.0, 50.0) for start, stop in make_decks.PACE_WINDOWS]
+    envelope = "pwl(time, 0n,0, " + ", ".join(
+        f"{start - ramp:g}n,0, {start:g}n,1, {stop:g}n,1, {stop + ramp:g}n,0" for start, stop in windows
+    ) + ", 200n,0)"
+    sources = [line for line in text.split("\n") if line.startswith("bpace_")]
+    assert len(sources) == 2
+    assert all(line.endswith(envelope) for line in sources)
+
+
+def test_pacing_refuses_overlapping_windows():
+    with pytest.raises(ValueError):
+        make_decks.pacing("bench", [10.0, 15.0], 100.0)
