@@ -16,9 +16,10 @@ decks:
 	python3 benches/make_decks.py
 	python3 benches/make_pair.py
 
-# whole-macro write/read pattern at 0.75 V and one corner, with a line a minute
-# The deck echoes how far the transient has come, and this loop shows the last
-# such line, since signoff prints nothing until the run ends.
+# whole-macro write/read pattern at 0.75 V and one corner, about 30 CPU-minutes
+# The transient runs in one piece and prints nothing until it ends (a stop and
+# resume would make ngspice step across every later source edge), so this loop
+# prints a line a minute to show that the run is alive.
 pattern: decks
 	@rm -rf build/sim/pattern
 	@$(SIGNOFF) sim $(CONFIG) macro_pattern --corner $(CORNER) --at vdd=0.75 -j 1 --out build/sim/pattern & \
@@ -27,8 +28,7 @@ pattern: decks
 	  sleep 5; minutes=$$(( ($$(date +%s) - begin) / 60 )); \
 	  if [ $$minutes -gt $$shown ]; then \
 	    shown=$$minutes; \
-	    reached=$$(grep -ahs '^progress: ' build/sim/pattern/spec/macro_pattern/*/run.log | tail -n 1 | sed 's/^progress: //'); \
-	    echo "pattern: $$minutes min, $${reached:-macro_pattern started}"; \
+	    echo "pattern: $$minutes min, transient running"; \
 	  fi; \
 	done; \
 	wait $$run

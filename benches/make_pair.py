@@ -21,20 +21,35 @@ READ_EDGE = WRITE_EDGE + PERIOD
 WE_FALL = WRITE_EDGE + CLOCK_HIGH + 3
 END = READ_EDGE + 17
 
+# solver
+SOLVER = [
+    "* solver",
+    "* KLU gives the default Sparse solver's figures within 7 ps and 1 mV for about",
+    "* a third less CPU. The pivot threshold is the whole-macro decks' 0.01.",
+    "* Gmin stepping in steps of 3 rather than 10 takes a third fewer iterations",
+    "* to the two operating points.",
+    ".option klu pivrel=0.01",
+    ".option gminfactor=3",
+]
+
 # time step cap, ns
 # At a 1 ns cap the write time was 90 ps and a neighbour's peak Q 13 mV away
 # from a reference run (Gear, reltol 1e-5, 10 ps cap); at 0.1 ns they are
-# within 15 ps and 1 mV, for 5% more CPU.
+# within about 20 ps and 3 mV. A step pacer that held the step small only around
+# the write and the read saved no iterations, because its steps were rejected
+# twice as often, so the cap stays on the whole access.
 STEP_CAP = 0.1
 
 # flip level, a second transient slow enough to be a DC sweep: each held
 # neighbour's Q is ramped from Q_FROM to Q_TO of the way from its held level
 # to the other over Q_RAMP_US microseconds, under a step cap of Q_STEP_CAP_US,
-# with its column's drooping rail held at the extreme that the write reached
+# with its column's drooping rail held at the extreme that the write reached.
+# A 10 us cap moves each flip level by less than 1 mV from a 5 us cap, for
+# about 260 fewer Newton iterations.
 Q_FROM = 0.25
 Q_TO = 0.8
 Q_RAMP_US = 1000.0
-Q_STEP_CAP_US = 5.0
+Q_STEP_CAP_US = 10.0
 
 
 def pwl_edges(edges, start):
@@ -159,7 +174,8 @@ def forcing():
 
 
 def pair_write():
-    lines = ["* pair_write: column writes with neighbours at the old value, then a read", NOTICE, "", PAIR_WRITE_CIRCUIT]
+    lines = ["* pair_write: column writes with neighbours at the old value, then a read", NOTICE, ""]
+    lines += SOLVER + ["", PAIR_WRITE_CIRCUIT]
     lines += forcing() + [""]
 
     # initial states

@@ -199,8 +199,29 @@ nothing of the cause. One pair_write sample at fs_hot stopped the same way
 during its write. The fs_hot sample (pair_write, sample 8 of the clean-clone run) stops at
 exactly 4.85511 ns under trapezoidal and under Gear integration, and with a
 0.7 ns step cap, so the stop is a point where Newton fails whatever the
-step, not a matter of the integration method. The cause is not found yet,
-and the pattern's rows are pending.
+step, not a matter of the integration method.
+
+The cause is a Newton iteration that runs away while a regenerating pair
+flips: a written cell, a read latch or a control flop's keeper. With a step
+near the pair's time constant the Newton matrix is near singular, and at
+sf_cold one update reached about 6e11 V, where PSP returns NaN. ngspice
+starts every smaller step from that iterate, so the step falls to its
+minimum, and since a NaN sets no trouble node the message names a stale one.
+The deck had a second fault. After a `stop when` and `resume`, ngspice lands
+on no later source breakpoint, so the pattern's progress stops made the rest
+of each run step across the input edges (runs/2026-12-23-pattern-stop.md).
+
+The pattern and random_sequence now run in one transient under trapezoidal
+integration, with a step pacer. Two 1 pF loads on nodes of their own are
+driven by a 400 MHz sine and cosine only from 1.5 to 9.5 ns after each
+rising clock edge and from 1 to 6 ns after each falling one. Their
+truncation error holds the step near 0.15 ns while cells, latches and flops
+regenerate. The pattern then ran with 0 errors at every corner, ff_hot at
+1.32 V included (runs/2026-12-23-pattern-stop.md). The pacer holds only at
+the tolerance it was set for. At reltol 2e-4, which took a fifth fewer
+iterations, the pattern stopped again at ss_cold, 19.3 ns after a read's
+rising edge and outside both windows, so the paced decks keep reltol 1e-4
+(runs/2026-12-23-ci-budget.md).
 
 In both the pair_write sample and the pattern at sf_cold, the written cells'
 QB had been pushed past its own rail by I2's gate-drain coupling (above VDD

@@ -136,11 +136,14 @@ its runs repeated. Each finding is covered as below.
        read_access_start, standby_start, function rows, random_sequence).
    * - L3
      - serious
-     - Whole-macro runs stopped on 'timestep too small'. Removing the old
-       edge detector's slowly decaying node, or trapezoidal integration,
-       each let the failing run finish; the whole-macro decks also run KLU
-       at a pivot threshold of 0.01.
-     - pattern_0v65 prints a figure; random_sequence runs a seeded sequence
+     - Whole-macro runs stopped on 'timestep too small'. The cause is a
+       Newton iterate that runs away while a cell, latch or flop
+       regenerates, until the transistor model returns NaN. The pattern and
+       random_sequence run in one transient with a step pacer that holds
+       the step near 0.15 ns in those windows, and the whole-macro decks
+       run KLU at a pivot threshold of 0.01.
+     - function_corners at every corner, ff_hot at 1.32 V included;
+       pattern_0v65 prints a figure; random_sequence runs a seeded sequence
        at tt and ss_cold; power_up ramps the supply at every corner.
    * - L4
      - serious
@@ -150,8 +153,11 @@ its runs repeated. Each finding is covered as below.
    * - L5
      - serious
      - CI took 283 CPU-minutes. Every bench now runs trapezoidal
-       integration without the direct operating-point iteration, and the
-       whole-macro decks run KLU.
+       integration without the direct operating-point iteration, the
+       whole-macro decks and pair_write run KLU, and the start states set Q
+       alone with gmin stepping in steps of 3. CI is still over 150
+       CPU-minutes, which signoff/pending lists as ci_budget with its three
+       attempts (runs/2026-12-23-ci-budget.md).
      - The per-bench table of the clean-clone CI run under runs/.
    * - L6
      - moderate

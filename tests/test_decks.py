@@ -75,8 +75,8 @@ def test_every_generated_file_names_its_writer():
             assert lines[0].startswith("* ") and "benches/make_decks.py" in lines[0]
 
 
-def test_cell_ic_sets_q_and_qb_and_refuses_other_states():
-    assert make_decks.cell_ic("xc", [1, 0]) == [".ic v(xc.xc0.q)={vdd} v(xc.xc0.qb)=0", ".ic v(xc.xc1.q)=0 v(xc.xc1.qb)={vdd}"]
+def test_cell_ic_sets_q_alone_and_refuses_other_states():
+    assert make_decks.cell_ic("xc", [1, 0]) == [".ic v(xc.xc0.q)={vdd}", ".ic v(xc.xc1.q)=0"]
     with pytest.raises(ValueError):
         make_decks.cell_ic("xc", [1, 2])
 
@@ -84,8 +84,8 @@ def test_cell_ic_sets_q_and_qb_and_refuses_other_states():
 def test_array_state_sets_every_cell_of_the_extracted_slices():
     lines = make_decks.array_state("xm", lambda column, row: int(column == 15 and row == 15))
     assert len(lines) == 256
-    assert lines[0] == ".ic v(xm.xcol0.xc0_q)=0 v(xm.xcol0.xc0_qb)={vdd}"
-    assert lines[-1] == ".ic v(xm.xcol15.xc15_q)={vdd} v(xm.xcol15.xc15_qb)=0"
+    assert lines[0] == ".ic v(xm.xcol0.xc0_q)=0"
+    assert lines[-1] == ".ic v(xm.xcol15.xc15_q)={vdd}"
     with pytest.raises(ValueError):
         make_decks.array_state("xm", lambda column, row: -1)
 

@@ -46,7 +46,7 @@ SIGNOFF PASS for the drawn slice, in 267 CPU-minutes.
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|
-| Whole-macro pattern, tt and every corner | 0 errors | 0 at tt and fs_hot under Gear; stops on 'timestep too small' at ss_cold and sf_cold during a write and at ff_hot (1.32 V) during a read | tt met; every corner missed, pending | runs/2026-12-22-pattern-gear.md, runs/2026-12-23-pattern-ff-hot-1v32.md |
+| Whole-macro pattern, tt and every corner | 0 errors | 0 at tt, ss_cold, sf_cold, fs_hot (0.75 V) and ff_hot (1.32 V) | met | runs/2026-12-23-pattern-stop.md, runs/2026-12-23-ci-final.md |
 | Read access, clock to latched data, 0.75 V (extracted slice) | at most 20 ns | 11.48 ns (ss_cold) | met | runs/2026-12-22-ci-clean-clone.md |
 | Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.39 ns (ss_cold: 4.42 ns mean, 0.242 ns sigma) | met | runs/2026-12-23-pair-write-mismatch.md |
 | Unaccessed cells flipped by a write | 0 | 0 in all 150 samples | met | runs/2026-12-23-pair-write-mismatch.md |
@@ -66,9 +66,10 @@ SIGNOFF PASS for the drawn slice, in 267 CPU-minutes.
 
 Every bench's settings were checked against a tight reference run of the
 same deck (Gear integration, reltol 1e-5, a 10 ps step cap). pair_write's
-figures are within 20 ps and 2.8 mV of it, read_access's access time within
-40 ps, and the pattern's energy within 0.3 %
-(runs/2026-12-23-pair-write-flip-level.md, runs/2026-12-22-macro-cost.md).
+figures are within 20.1 ps and 2.8 mV of it, read_access's access time within
+40 ps, and the pattern's energy within 0.11 %
+(runs/2026-12-23-pair-write-cost.md, runs/2026-12-22-macro-cost.md,
+runs/2026-12-23-pattern-stop.md).
 Each block's shortest bench was also run once at the crossings of the supply
 and temperature ranges, with every figure within its rows
 (doc/crossings.rst).
@@ -83,8 +84,9 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on
 the pending list, signoff/pending.
 
 Run the whole-macro write and read pattern at the typical corner and 0.75 V
-(about 28 minutes of CPU at tt, runs/2026-12-22-macro-cost.md, with a progress line a minute;
-not rerun on a fresh clone of the final commit):
+(about 30 minutes of CPU at tt, runs/2026-12-23-pattern-stop.md; the transient
+prints nothing until it ends, so the target prints the elapsed minutes once a
+minute):
 
 ```
 python3 -m pip install -r requirements.txt && make pattern

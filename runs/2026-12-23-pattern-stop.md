@@ -163,5 +163,22 @@ period about 1,000 of them whatever the cap, so no solver setting measured
 here reaches 20 minutes. What remains is to run fewer cycles or fewer
 conditions in CI.
 
-The Makefile's `pattern` target shows no progress line any more, because the
-deck no longer stops to print one.
+The Makefile's `pattern` target now prints the elapsed minutes once a minute,
+because the deck no longer stops to print how far the transient has come.
+
+## ff_hot at 1.32 V
+
+The function_corners row runs ff_hot at its own supply, 1.32 V, which the
+runs above did not cover. The deck of commit 70c7773 (the one above) was run
+with `signoff sim signoff/ilistor.toml macro_pattern --corner ff_hot -j 1
+--out build/s3/ff_hot_1v32` on the same machine while between five and
+twelve other simulations ran (the run at 0.65 V that the command also starts
+was stopped).
+
+| Corner | VDD | errors | start_errors | energy_pj | ngspice analysis time |
+|---|---|---|---|---|---|
+| ff_hot | 1.32 V | 0 | 0 | 2.5438 | 2153 s |
+
+The Gear deck had stopped at 2492.2 ns in this condition
+(runs/2026-12-23-pattern-ff-hot-1v32.md). The analysis time is inflated by
+the load and is not a CPU figure.
