@@ -12,11 +12,16 @@ and time points do not depend on the load and are given beside them.
 A 160 ns slice of the pattern at tt (4 writes) was run under `perf record`
 with `rusage all`:
 
-| Part | Share |
+| Part | Share of the run |
 |---|---|
-| PSP evaluation (psp103.osdi, its Jacobian and right-hand side, libm) | about 55% of the run |
-| ngspice's row search for .ic nodes, during the operating point only | about 20% of the run |
+| PSP evaluation (psp103.osdi, its Jacobian and right-hand side, libm) | about 53% |
+| one ngspice loop, during the operating point only | about 22% |
 | matrix factor and solve | 6% |
+
+ngspice is stripped, so the loop was named from its disassembly (a loop over
+the node list that looks up a matrix element for each node and zeroes it)
+and from its cost, which fell with the number of .ic nodes (below). It is
+the row search that ngspice makes for every .ic node.
 
 The macro holds 2,860 PSP transistors and 9,394 extracted capacitors. A
 transient Newton iteration costs about 15.7 ms, almost all of it in the
@@ -41,8 +46,9 @@ run, over the 20 allowed, and 267 CPU-minutes for CI
 The .ic lines set Q and QB of every cell, 512 nodes in the whole macro and
 about 200 in pair_write. They now set Q alone, and QB follows from the
 cell's own inverter. Gmin stepping in steps of 3 (`gminfactor=3`) instead of
-10 takes fewer iterations to the same operating point. Every figure below is
-unchanged to the last printed digit.
+10 takes fewer iterations to the same operating point. The access and write
+times below are unchanged to the last printed digit, and the pattern's
+energy moved by 0.0003%.
 
 | Bench, corner | Setting | Operating-point iterations | Operating point, s | Figure |
 |---|---|---|---|---|
@@ -69,13 +75,15 @@ run with the step pacer of runs/2026-12-23-pattern-stop.md and compared with
 its reference (Gear, reltol 1e-5, 10 ps cap). At reltol 2e-4 a clock period
 held about 204 accepted points, 80 of them in the pacer's windows, 24 in the
 1.5 ns after the rising edge and 18 in the nanosecond after the falling edge,
-where the clock buffer, the flops and the input changes set the step.
+where the clock edges and the input changes arrive. The ss_cold runs at
+reltol 2e-4 also carry the Q-alone .ic lines and gminfactor 3, which left
+the transient iterations at tt unchanged (14289 with and without them).
 
 | Corner | Setting | Transient iterations | CPU | energy_pj | Against the reference |
 |---|---|---|---|---|---|
 | tt | reference | | 3093 s | 0.671772 | |
 | tt | reltol 1e-4 (the deck of commit 70c7773) | 18320 | 389 s | 0.672520 | +0.111% |
-| tt | trtol 10 | 16569 | 365 s | 0.672508 | +0.110% |
+| tt | reltol 1e-4, trtol 10 | 16569 | 365 s | 0.672508 | +0.110% |
 | tt | reltol 2e-4 | 14289 | 319 s | 0.672269 | +0.074% |
 | tt | reltol 2e-4, trtol 10 | 13446 | 283 s | 0.670699 | -0.160% |
 | ss_cold | reference | | 3356 s | 0.671318 | |
