@@ -31,8 +31,9 @@ one was made.
      - serious
      - CI would pass its run and total time.
      - The hold and read-back sit inside the 64-access pattern. The CPU time
-       of each bench is in runs/2026-12-22-ci/README.md. CI is still over
-       its 200 core-minute aim, which signoff/pending lists as ci_budget.
+       of each bench is in runs/2026-12-23-ci-final.md. CI is still over
+       its budget (280 CPU-minutes against 150), which signoff/pending
+       lists as ci_budget.
    * - R4
      - moderate
      - HOLD sampled at clock edges admits one stale access.
