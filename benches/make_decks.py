@@ -15,8 +15,6 @@ NOTICE = f"* Written by {WRITER}; edit that script, not this deck."
 # Start states set Q alone, and QB follows from the cell's own inverter. ngspice
 # searches the matrix for every .ic node at every operating-point iteration, and
 # with Q and QB both given that search took about half of the operating point.
-
-
 def cell_ic(instance, states):
     """.ic lines that put each cell of a column in its state (1 or 0)."""
     lines = []
@@ -66,8 +64,8 @@ SOLVER = [
     "* the step grew after an access, and at 0.65 V the ringing ended the run the",
     "* same way. A little damping (xmu 0.45, where 0.5 is pure trapezoidal) stops it.",
     ".option klu pivrel=0.01 vntol=1e-5 xmu=0.45",
-    "* Gmin stepping in steps of 3 rather than 10 takes a third fewer iterations",
-    "* to the operating point.",
+    "* Gmin stepping in steps of 3 rather than 10 takes 14% to 34% fewer",
+    "* iterations to the operating point.",
     ".option gminfactor=3",
 ]
 

@@ -13,8 +13,8 @@
 * the step grew after an access, and at 0.65 V the ringing ended the run the
 * same way. A little damping (xmu 0.45, where 0.5 is pure trapezoidal) stops it.
 .option klu pivrel=0.01 vntol=1e-5 xmu=0.45
-* Gmin stepping in steps of 3 rather than 10 takes a third fewer iterations
-* to the operating point.
+* Gmin stepping in steps of 3 rather than 10 takes 14% to 34% fewer
+* iterations to the operating point.
 .option gminfactor=3
 
 * supplies, one for each macro
