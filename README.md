@@ -40,10 +40,10 @@ only) and the other blocks as schematics. snm_read and snm_hold use the cell
 and the column rails as schematics; bitline_current and pair_write use the
 extracted slice. Mismatch rows use 30 fixed-seed samples at each corner, at 0
 and 85 C where the row asks for both. Open rows and unbuilt parts are listed
-in signoff/pending. The clean-clone CI run of commit b3527f2
+in signoff/pending. The clean-clone CI runs of commits b3527f2 and 510d1fb
 (runs/2026-12-23-ci-final.md) gave SIGNOFF OPEN for the macro and SIGNOFF
-PASS for the drawn slice, in 280 CPU-minutes, over the 150 CPU-minutes that
-CI is allowed (runs/2026-12-23-ci-budget.md).
+PASS for the drawn slice, in 280 and 262 CPU-minutes, over the 150
+CPU-minutes that CI is allowed (runs/2026-12-23-ci-budget.md).
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|

@@ -1,4 +1,4 @@
-# Clean-clone CI run, commit b3527f2
+# Clean-clone CI runs, commits b3527f2 and 510d1fb
 
 `bash .ci/run` in a fresh clone of commit b3527f2 with an empty HOME
 (`HOME=/tmp/ci_home`), on the 8-core machine of this session, started at
@@ -77,3 +77,36 @@ Worst corner of each mismatch row, as the spec check printed it:
 | read ratio | 439.42 mean; 0.0994 spread | ff_hot 85 C; fs_hot 0 C |
 | read SNM | 199.06 mV mean; 0.0418 spread | fs_hot 85 C; fs_hot 0 C |
 | hold SNM | 210.08 mV mean; 0.0262 spread | ff_hot 85 C; fs_hot 85 C |
+
+## Second run, commit 510d1fb
+
+`bash .ci/run` was repeated in a fresh clone of commit 510d1fb (empty HOME
+`HOME=/tmp/ci_home2`), which adds this record's first part, README and
+pending reasons, and a comment line of the generated decks to b3527f2. It
+started at 08:15 and finished at 09:05, with no other simulation on the
+machine. The later commits change only runs/ and README.md.
+
+Verdicts and figures are the same as above to the last printed digit:
+`make test` 40 passed; SIGNOFF OPEN for signoff/ilistor.toml (spec 31 of 38,
+goals 9 of 9, faults 1 of 1); SIGNOFF PASS for signoff/slice.toml; exit
+status 0. Time: 50 min wall; 15,622 s user and 96 s system CPU
+(262 CPU-minutes), against the 150 CPU-minute budget, which is missed.
+
+| Bench | Runs | Analysis seconds | Longest run (s) | Runs without a time |
+|---|---|---|---|---|
+| fault_half_select: half_select | 5 | 104 | 26 | 0 |
+| bitline_current | 300 | 391 | 3 | 0 |
+| half_select | 5 | 95 | 26 | 0 |
+| macro_pattern | 6 | 10059 | 1854 | 0 |
+| pair_write | 150 | 2025 | 33 | 0 |
+| power_up | 5 | 117 | 28 | 0 |
+| random_sequence | 2 | 1294 | 673 | 0 |
+| read_access | 5 | 637 | 139 | 0 |
+| snm_hold | 300 | 29 | 0 | 0 |
+| snm_read | 300 | 40 | 0 | 0 |
+| standby | 1 | 50 | 50 | 0 |
+| total | | 14841 (247.3 min) | | 0 |
+
+The six pattern runs took 1,552 s (sf_cold) to 1,854 s (ff_hot at 1.32 V) of
+analysis each, every one over 20 minutes. The two runs differ by 7% in CPU
+on the same commands and results, which is this machine's scatter.
