@@ -81,8 +81,9 @@ Worst corner of each mismatch row, as the spec check printed it:
 ## Second run, commit 510d1fb
 
 `bash .ci/run` was repeated in a fresh clone of commit 510d1fb (empty HOME
-`HOME=/tmp/ci_home2`), which adds this record's first part, README and
-pending reasons, and a comment line of the generated decks to b3527f2. It
+`HOME=/tmp/ci_home2`), which differs from b3527f2 in records, the README,
+the design review, the reasons in signoff/pending and two comment lines of
+the generated decks. It
 started at 08:15 and finished at 09:05, with no other simulation on the
 machine. The later commits change only runs/ and README.md.
 
