@@ -15,13 +15,18 @@ NOTICE = f"* Written by {WRITER}; edit that script, not this deck."
 # Start states set Q alone, and QB follows from the cell's own inverter. ngspice
 # searches the matrix for every .ic node at every operating-point iteration, and
 # with Q and QB both given that search took about half of the operating point.
+def q_ic(q_node, state):
+    """The .ic line that puts one cell in its state (1 or 0) through its Q node."""
+    return f".ic v({q_node})={'{vdd}' if state else '0'}"
+
+
 def cell_ic(instance, states):
     """.ic lines that put each cell of a column in its state (1 or 0)."""
     lines = []
     for row, state in enumerate(states):
         if state not in (0, 1):
             raise ValueError(f"cell {row} of {instance} has state {state!r}, not 0 or 1")
-        lines.append(f".ic v({instance}.xc{row}.q)={'{vdd}' if state else '0'}")
+        lines.append(q_ic(f"{instance}.xc{row}.q", state))
     return lines
 
 
@@ -165,7 +170,7 @@ def array_state(instance, state):
     """.ic lines for all 256 cells of a macro, from state(column, row) giving 1 or 0."""
     lines = []
     for column, row, bit in cell_states(instance, state):
-        lines.append(f".ic v({cell_node(instance, column, row, 'q')})={'{vdd}' if bit else '0'}")
+        lines.append(q_ic(cell_node(instance, column, row, 'q'), bit))
     return lines
 
 
