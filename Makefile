@@ -4,6 +4,8 @@ SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIG := signoff/ilistor.toml
 CORNER ?= tt
+PYTHON_EXE ?= python3
+GDS := build/gds/slice.gds
 
 .PHONY: test decks pattern sim signoff crossings
 
@@ -20,7 +22,7 @@ decks:
 # The transient runs in one piece and prints nothing until it ends (a stop and
 # resume would make ngspice step across every later source edge), so this loop
 # prints a line a minute to show that the run is alive.
-pattern: decks
+pattern: decks $(GDS)
 	@rm -rf build/sim/pattern
 	@$(SIGNOFF) sim $(CONFIG) macro_pattern --corner $(CORNER) --at vdd=0.75 -j 1 --out build/sim/pattern & \
 	run=$$!; begin=$$(date +%s); shown=0; \
@@ -34,20 +36,22 @@ pattern: decks
 	wait $$run
 
 # any one bench: make sim BENCH=pair_write CORNER=ss_cold
-sim: decks
+sim: decks $(GDS)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
 
 # every check, as in CI
-signoff: decks
+signoff: decks $(GDS)
 	$(SIGNOFF) run $(CONFIG)
-
-PYTHON_EXE ?= python3
 
 .PHONY: layout layout_png
 
-# drawn slice
+# drawn slice, redrawn on every call
 layout:
 	$(PYTHON_EXE) layout/slice.py
+
+# The macro benches simulate the extracted slice, so they draw it when it is missing.
+$(GDS): layout/slice.py
+	$(MAKE) layout
 
 # picture of the drawn slice
 layout_png: layout
@@ -61,7 +65,7 @@ CROSS_BENCHES := snm_read snm_hold bitline_current pair_write half_select contro
 CROSS_HOLD_BENCHES := snm_hold standby
 CROSSINGS := ss_0c_1v32:ss_cold:vdd=1.32 ff_85c_0v75:ff_hot:vdd=0.75 sf_85c:sf_cold:temp=85 fs_0c:fs_hot:temp=0
 CROSS_HOLD := ff_85c_0v60:ff_hot:vdd=0.6
-crossings: decks
+crossings: decks $(GDS)
 	@mkdir -p build/crossings
 	@set -o pipefail; failed=""; \
 	for crossing in $(CROSSINGS) $(CROSS_HOLD); do \
