@@ -111,3 +111,12 @@ status 0. Time: 50 min wall; 15,622 s user and 96 s system CPU
 The six pattern runs took 1,552 s (sf_cold) to 1,854 s (ff_hot at 1.32 V) of
 analysis each, every one over 20 minutes. The two runs differ by 7% in CPU
 on the same commands and results, which is this machine's scatter.
+
+## README command on a fresh clone, commit 69d100e
+
+`python3 -m pip install -r requirements.txt && make pattern` in a fresh clone
+of commit 69d100e (`HOME=/tmp/mp2_home`), started at 09:09 while a CI run
+shared the machine: exit 0, a line "pattern: N min, transient running" each
+minute, the slice drawn first, 0 errors and 0.702967 pJ at tt (1732 s of
+analysis). Before that commit the same command failed on a fresh clone,
+because build/gds/slice.gds was drawn only by `make layout`.
