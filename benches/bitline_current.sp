@@ -15,12 +15,12 @@ vsnb snb 0 {vdd}
 
 * read row 0 of slice xa while it holds 0, WLB off as on every read
 * Rows 1 to 15 hold 1, so their leakage works against the read current.
-xa vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd 0 assist0 assist1 assistb0 assistb1 sna soa vdd 0 slice
+xa vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd 0 vdd 0 0 vdd assist0 assist1 assistb0 assistb1 sna soa vdd 0 slice
 
 * leak into the bitline of slice xb from rows 1 to 15, every row off
 * Rows 1 to 15 hold 0 to discharge a bitline at VDD. Row 0 holds 1 and draws
 * nothing. The off write-driver NMOS leaks here too, as on a real bitline.
-xb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd 0 assist0 assist1 assistb0 assistb1 snb sob vdd 0 slice
+xb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd 0 vdd 0 0 vdd assist0 assist1 assistb0 assistb1 snb sob vdd 0 slice
 
 * set the stored data
 .nodeset v(xa.xc0.q)=0 v(xa.xc0.qb)={vdd}

@@ -49,10 +49,10 @@ xcsel1b sel1b 0 cparasitic c=16f
 xclat lat 0 cparasitic c=16f
 
 * two pairs, bits 0 and 1
-xcol0 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel0 wsel0b din0 sel0 sel0b as0 as1 asb0 asb1 sn0 so0 vdd 0 slice
-xcol1 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel1 wsel1b din0 sel1 sel1b as0 as1 asb0 asb1 sn0 so0 vdd 0 slice
-xcol2 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel0 wsel0b din1 sel0 sel0b as0 as1 asb0 asb1 sn1 so1 vdd 0 slice
-xcol3 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel1 wsel1b din1 sel1 sel1b as0 as1 asb0 asb1 sn1 so1 vdd 0 slice
+xcol0 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel0 wsel0b wsel1 wsel1b din0 sel0 sel0b sel1 sel1b as0 as1 asb0 asb1 sn0 so0 vdd 0 slice
+xcol1 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel1 wsel1b wsel0 wsel0b din0 sel1 sel1b sel0 sel0b as0 as1 asb0 asb1 sn0 so0 vdd 0 slice
+xcol2 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel0 wsel0b wsel1 wsel1b din1 sel0 sel0b sel1 sel1b as0 as1 asb0 asb1 sn1 so1 vdd 0 slice
+xcol3 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel1 wsel1b wsel0 wsel0b din1 sel1 sel1b sel0 sel0b as0 as1 asb0 asb1 sn1 so1 vdd 0 slice
 
 * start states
 * Column 0 holds 0 and column 2 holds 1 in every row; columns 1 and 3 hold

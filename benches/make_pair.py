@@ -107,13 +107,14 @@ xcwsb wsb  0 cparasitic c=16f
 xclat lat  0 cparasitic c=16f
 
 * pairs
-* xa and xah form one pair, xb and xbh another; xc and xd stand alone.
-xa  {WORD_LINES} preb ws wsb hi hi lo as0 as1 asb0 asb1 sna soa vdd 0 slice
-xah {WORD_LINES} preb lo hi hi lo hi as0 as1 asb0 asb1 sna soa vdd 0 slice
-xb  {WORD_LINES} preb ws wsb lo hi lo as0 as1 asb0 asb1 snb sob vdd 0 slice
-xbh {WORD_LINES} preb lo hi lo lo hi as0 as1 asb0 asb1 snb sob vdd 0 slice
-xc  {WORD_LINES} preb ws wsb hi hi lo as0 as1 asb0 asb1 snc soc vdd 0 slice
-xd  {WORD_LINES} preb ws wsb lo hi lo as0 as1 asb0 asb1 snd sod vdd 0 slice
+* xa and xah form one pair, xb and xbh another; xc and xd stand alone, with an
+* idle pair crossing them.
+xa  {WORD_LINES} preb ws wsb lo hi hi hi lo lo hi as0 as1 asb0 asb1 sna soa vdd 0 slice
+xah {WORD_LINES} preb lo hi ws wsb hi lo hi hi lo as0 as1 asb0 asb1 sna soa vdd 0 slice
+xb  {WORD_LINES} preb ws wsb lo hi lo hi lo lo hi as0 as1 asb0 asb1 snb sob vdd 0 slice
+xbh {WORD_LINES} preb lo hi ws wsb lo lo hi hi lo as0 as1 asb0 asb1 snb sob vdd 0 slice
+xc  {WORD_LINES} preb ws wsb lo hi hi hi lo lo hi as0 as1 asb0 asb1 snc soc vdd 0 slice
+xd  {WORD_LINES} preb ws wsb lo hi lo hi lo lo hi as0 as1 asb0 asb1 snd sod vdd 0 slice
 
 * forcing for the flip level, open during the access
 * A second transient holds each written column's drooping rail (VGND for a

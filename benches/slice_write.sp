@@ -24,8 +24,8 @@ xhi hi vdd 0 sg13g2_tiehi
 xlo lo vdd 0 sg13g2_tielo
 
 * xs1 writes 1 over 0 with its other 15 cells at 0, xs0 writes 0 over 1 with its other 15 at 1
-xs1 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel wselb din1 lo hi hi lo lo hi sn1 so1 vdd 0 slice
-xs0 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel wselb din0 lo hi hi lo lo hi sn0 so0 vdd 0 slice
+xs1 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel wselb lo hi din1 lo hi lo hi hi lo lo hi sn1 so1 vdd 0 slice
+xs0 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel wselb lo hi din0 lo hi lo hi hi lo lo hi sn0 so0 vdd 0 slice
 
 * store the old data
 .ic v(xs1.xc0.q)=0 v(xs1.xc0.qb)={vdd}

@@ -15,52 +15,52 @@ XROW AR1 AR2 AR3 AR4 ARB1 ARB2 ARB3 ARB4 WLEN WEF
 * columns, bit k on columns 2k (A0 low) and 2k+1 (A0 high)
 XCOL0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL0 WSEL0B DIN0 SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN0 SO0 VDD VSS slice
++ PREB WSEL0 WSEL0B WSEL1 WSEL1B DIN0 SEL0 SEL0B SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN0 SO0 VDD VSS slice
 XCOL1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL1 WSEL1B DIN0 SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN0 SO0 VDD VSS slice
++ PREB WSEL1 WSEL1B WSEL0 WSEL0B DIN0 SEL1 SEL1B SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN0 SO0 VDD VSS slice
 XCOL2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL0 WSEL0B DIN1 SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN1 SO1 VDD VSS slice
++ PREB WSEL0 WSEL0B WSEL1 WSEL1B DIN1 SEL0 SEL0B SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN1 SO1 VDD VSS slice
 XCOL3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL1 WSEL1B DIN1 SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN1 SO1 VDD VSS slice
++ PREB WSEL1 WSEL1B WSEL0 WSEL0B DIN1 SEL1 SEL1B SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN1 SO1 VDD VSS slice
 XCOL4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL0 WSEL0B DIN2 SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN2 SO2 VDD VSS slice
++ PREB WSEL0 WSEL0B WSEL1 WSEL1B DIN2 SEL0 SEL0B SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN2 SO2 VDD VSS slice
 XCOL5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL1 WSEL1B DIN2 SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN2 SO2 VDD VSS slice
++ PREB WSEL1 WSEL1B WSEL0 WSEL0B DIN2 SEL1 SEL1B SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN2 SO2 VDD VSS slice
 XCOL6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL0 WSEL0B DIN3 SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN3 SO3 VDD VSS slice
++ PREB WSEL0 WSEL0B WSEL1 WSEL1B DIN3 SEL0 SEL0B SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN3 SO3 VDD VSS slice
 XCOL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL1 WSEL1B DIN3 SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN3 SO3 VDD VSS slice
++ PREB WSEL1 WSEL1B WSEL0 WSEL0B DIN3 SEL1 SEL1B SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN3 SO3 VDD VSS slice
 XCOL8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL0 WSEL0B DIN4 SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN4 SO4 VDD VSS slice
++ PREB WSEL0 WSEL0B WSEL1 WSEL1B DIN4 SEL0 SEL0B SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN4 SO4 VDD VSS slice
 XCOL9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL1 WSEL1B DIN4 SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN4 SO4 VDD VSS slice
++ PREB WSEL1 WSEL1B WSEL0 WSEL0B DIN4 SEL1 SEL1B SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN4 SO4 VDD VSS slice
 XCOL10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL0 WSEL0B DIN5 SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN5 SO5 VDD VSS slice
++ PREB WSEL0 WSEL0B WSEL1 WSEL1B DIN5 SEL0 SEL0B SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN5 SO5 VDD VSS slice
 XCOL11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL1 WSEL1B DIN5 SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN5 SO5 VDD VSS slice
++ PREB WSEL1 WSEL1B WSEL0 WSEL0B DIN5 SEL1 SEL1B SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN5 SO5 VDD VSS slice
 XCOL12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL0 WSEL0B DIN6 SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN6 SO6 VDD VSS slice
++ PREB WSEL0 WSEL0B WSEL1 WSEL1B DIN6 SEL0 SEL0B SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN6 SO6 VDD VSS slice
 XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL1 WSEL1B DIN6 SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN6 SO6 VDD VSS slice
++ PREB WSEL1 WSEL1B WSEL0 WSEL0B DIN6 SEL1 SEL1B SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN6 SO6 VDD VSS slice
 XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL0 WSEL0B DIN7 SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN7 SO7 VDD VSS slice
++ PREB WSEL0 WSEL0B WSEL1 WSEL1B DIN7 SEL0 SEL0B SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN7 SO7 VDD VSS slice
 XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ PREB WSEL1 WSEL1B DIN7 SEL1 SEL1B AS0 AS1 ASB0 ASB1 SN7 SO7 VDD VSS slice
++ PREB WSEL1 WSEL1B WSEL0 WSEL0B DIN7 SEL1 SEL1B SEL0 SEL0B AS0 AS1 ASB0 ASB1 SN7 SO7 VDD VSS slice
 
 * read latches
 XLAT0 SO0 LAT Q0 VDD VSS latch

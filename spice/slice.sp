@@ -20,7 +20,9 @@ XFA1 VGND ASSISTB1 VSS VSS sg13_lv_nmos w=0.15u l=2.00u ng=1
 XFA0 VGND ASSISTB0 VSS VSS sg13_lv_nmos w=0.15u l=4.00u ng=1
 .ends column_rails
 
-.subckt slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 PREB WSEL WSELB DIN SEL SELB ASSIST0 ASSIST1 ASSISTB0 ASSISTB1 SN SO VDD VSS
+* The other pair's select lines (WSELX, WSELXB, SELX, SELXB) only cross the
+* slice, so that abutted even and odd slices join the pair's lines.
+.subckt slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 PREB WSEL WSELB WSELX WSELXB DIN SEL SELB SELX SELXB ASSIST0 ASSIST1 ASSISTB0 ASSISTB1 SN SO VDD VSS
 
 * cells
 XC0 BL WL0 WLB0 VVDD VGND VDD VSS bitcell
