@@ -20,7 +20,7 @@ if not os.path.exists(GDS):
 # The array starts at y = 0 with a dummy row, so the lower part holds the periphery and two cells.
 layout = db.Layout()
 layout.read(GDS)
-whole = layout.top_cell()
+whole = layout.cell("slice")
 box = whole.dbbox()
 picture = layout.create_cell("picture")
 picture.insert(db.DCellInstArray(whole.cell_index(), db.DCplxTrans(1, 90, False, box.top, -box.left)))

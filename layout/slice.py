@@ -34,8 +34,17 @@ DUMMY = 1.20
 ROWS = [["XWN", "XWP", "XPRE"], ["XMN", "XMP"], ["ptap1", "XSN", "XSP"],
         ["XFGN1", "XFGN2", "XFGP1", "XFGP2"], ["XHGN1", "XHGN2", "XHGP1", "XHGP2"],
         ["XFS", "XHS"], ["XFA1", "XFW"], ["XHW", "XHA1"], ["XFA0"], ["XHA0"]]
-CROSSING = {"PREB", "WSEL", "WSELB", "SEL", "SELB", "ASSIST0", "ASSIST1", "ASSISTB0", "ASSISTB1", "VDD", "VSS"}
-LOCAL_PINS = {"DIN", "SN", "SO"}
+
+# Each tapped select line has a crossing partner in its channel, and the odd
+# column taps the partner's track, so that abutted slices alternate between
+# the two pairs. DIN, SN and SO reach the edge between the pair's columns.
+PARTNERS = {"WSEL": "WSELX", "WSELB": "WSELXB", "SEL": "SELX", "SELB": "SELXB"}
+CROSSING = {"PREB", "ASSIST0", "ASSIST1", "ASSISTB0", "ASSISTB1", "VDD", "VSS", *PARTNERS, *PARTNERS.values()}
+SHARED = {"DIN", "SN", "SO"}
+
+# macro nets of the even column's select tracks, for the pair's labels
+PAIR_NETS = {"WSEL": "WSEL0", "WSELB": "WSEL0B", "WSELX": "WSEL1", "WSELXB": "WSEL1B",
+             "SEL": "SEL0", "SELB": "SEL0B", "SELX": "SEL1", "SELXB": "SEL1B"}
 
 Device = collections.namedtuple("Device", "name kind nets w l ng")
 DEVICE = re.compile(r"(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_([np])mos\s+w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)")
@@ -71,7 +80,7 @@ for call in CALLS["slice"]:
 
 layout = db.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("slice")
+top, labels = None, []
 INDEX = {name: layout.layer(*number) for name, number in LAYERS.items()}
 made = {}
 
@@ -108,6 +117,7 @@ def via(kind, x, y, across=False):
 
 
 def label(net, x0, y0, x1, y1, metal=8):
+    labels.append((net, x0, y0, x1, y1, metal))
     top.shapes(layout.layer(metal, 2)).insert(db.DBox(x0, y0, x1, y1))
     top.shapes(layout.layer(metal, 25)).insert(db.DText(net, (x0 + x1) / 2, (y0 + y1) / 2))
 
@@ -211,6 +221,12 @@ for number, row in enumerate(rows):
         channels[number + 1].update((device.nets[0], device.nets[2]))
 JUMPERS = {net for nets in channels for net in nets
            if net not in ("VDD", "VSS") and sum(net in nets for nets in channels) > 1}
+if tapped := JUMPERS & set(PARTNERS):
+    raise SystemExit(f"layout/slice.py swaps select tracks within one channel, and {', '.join(sorted(tapped))} spans several")
+
+# add each tapped select line's partner to its channel
+for nets in channels:
+    nets.update(PARTNERS[net] for net in set(nets) & set(PARTNERS))
 
 # stack channels and rows from the array down, jumper landings lowest so that fewer stubs pass them
 track_y, row_bottoms, y, ntap_above = {}, [], -TOP_MARGIN, None
@@ -372,7 +388,7 @@ def draw_dummy(y, low):
         via("poly", centre(gate), rail)
 
 
-def draw_periphery():
+def draw_periphery(tracks, odd):
     # draw the transistors, taps and wells
     for part in parts:
         part.draw()
@@ -398,30 +414,36 @@ def draw_periphery():
     for net, x in SPINES.items():
         points[0, net].append(x)
     for net, x in places.items():
-        levels = [track_y[number, net] for number in spans[net]]
+        levels = [tracks[number, net] for number in spans[net]]
         rect("Metal3", x - 0.10, min(levels), x + 0.10, max(levels))
         for number, level in zip(spans[net], levels):
             via("via3", x, level)
             points[number, net].append(x)
 
-    # draw the tracks, the crossing lines over the whole width
+    # draw the tracks, the crossing lines over the whole width and the pair's own nets to its middle
     labelled = set()
-    for (number, net), y in track_y.items():
-        x0, x1 = (0, WIDTH) if net in CROSSING else (min(points[number, net]) - 0.2, max(points[number, net]) + 0.2)
+    to_edge = {(min(number for number, name in tracks if name == net), net) for net in SHARED}
+    for (number, net), y in tracks.items():
+        if net in CROSSING:
+            x0, x1 = 0, WIDTH
+        else:
+            x0, x1 = min(points[number, net]) - 0.2, max(points[number, net]) + 0.2
+        if (number, net) in to_edge:
+            x0, x1 = (0, x1) if odd else (x0, WIDTH)
         rect("Metal1", x0, y - RAIL / 2, x1, y + RAIL / 2)
         if net in ("VSS", "VDD"):
             via("via3", VSS_X if net == "VSS" else VDD_X, y)
-        elif (net in CROSSING or net in LOCAL_PINS) and net not in labelled:
+        elif (net in CROSSING or net in SHARED) and net not in labelled:
             labelled.add(net)
             label(net, x0 + 0.1, y - RAIL / 2, x0 + 0.5, y + RAIL / 2)
 
     # take the gates up and the drains and sources down
     for number, net, gate in risers:
-        y = track_y[number, net]
+        y = tracks[number, net]
         rect("GatPoly", gate[0], gate[3] - 0.01, gate[2], y + 0.15)
         via("poly", centre(gate), y)
     for number, net, strip in stubs:
-        x, y = centre(strip), track_y[number, net]
+        x, y = centre(strip), tracks[number, net]
         # Short strips of narrow devices need the via's Metal1 grown to the minimum area.
         rect("Metal1", x - 0.145, strip[1] - 0.10, x + 0.145, strip[1] + 0.31)
         via("via1", x, strip[1] + 0.105)
@@ -430,25 +452,49 @@ def draw_periphery():
 
     # bring the spines down to their tracks
     for net, x in SPINES.items():
-        rect("Metal3", x - 0.10, track_y[0, net], x + 0.10, ARRAY_TOP)
-        via("via3", x, track_y[0, net])
+        rect("Metal3", x - 0.10, tracks[0, net], x + 0.10, ARRAY_TOP)
+        via("via3", x, tracks[0, net])
 
 
-# draw the array between two dummy rows, then the periphery and the straps
+def draw_slice(name, odd):
+    """One column, the odd one with each tapped select track and its partner exchanged."""
+    global top, labels
+    top, labels = layout.create_cell(name), []
+    tracks = dict(track_y)
+    if odd:
+        for (number, net), y in track_y.items():
+            if net in PARTNERS:
+                tracks[number, net], tracks[number, PARTNERS[net]] = track_y[number, PARTNERS[net]], y
+    draw_dummy(0, low=True)
+    for row in range(CELLS):
+        draw_cell(DUMMY + row * HEIGHT, row)
+    draw_dummy(ARRAY_TOP, low=False)
+    label("VDD", EDGE, DUMMY + VDD_Y - 0.12, EDGE + 0.4, DUMMY + VDD_Y + 0.12, metal=10)
+    label("VSS", EDGE, DUMMY + VSS_Y - 0.12, EDGE + 0.4, DUMMY + VSS_Y + 0.12, metal=10)
+    draw_periphery(tracks, odd)
+    rect("Metal3", VSS_X - 0.10, BOTTOM + 0.20, VSS_X + 0.10, ARRAY_TOP + DUMMY - 0.33)
+    rect("Metal3", VDD_X - 0.10, BOTTOM + 0.20, VDD_X + 0.10, ARRAY_TOP - HEIGHT + VDD_Y)
+    return top, labels
+
+
+# draw the even and odd columns, then abut them into a pair labelled with the macro's nets
 print(f"slice: {CELLS} cells of {HEIGHT:.2f} um, {len(rows)} periphery rows, {len(places)} jumpers")
-draw_dummy(0, low=True)
-for row in range(CELLS):
-    draw_cell(DUMMY + row * HEIGHT, row)
-draw_dummy(ARRAY_TOP, low=False)
-label("VDD", EDGE, DUMMY + VDD_Y - 0.12, EDGE + 0.4, DUMMY + VDD_Y + 0.12, metal=10)
-label("VSS", EDGE, DUMMY + VSS_Y - 0.12, EDGE + 0.4, DUMMY + VSS_Y + 0.12, metal=10)
-draw_periphery()
-rect("Metal3", VSS_X - 0.10, BOTTOM + 0.20, VSS_X + 0.10, ARRAY_TOP + DUMMY - 0.33)
-rect("Metal3", VDD_X - 0.10, BOTTOM + 0.20, VDD_X + 0.10, ARRAY_TOP - HEIGHT + VDD_Y)
+even, even_labels = draw_slice("slice", odd=False)
+odd, _ = draw_slice("slice_odd", odd=True)
+pair = layout.create_cell("column_pair")
+pair.insert(db.DCellInstArray(even.cell_index(), db.DTrans(0, 0)))
+pair.insert(db.DCellInstArray(odd.cell_index(), db.DTrans(WIDTH, 0)))
+for net, x0, y0, x1, y1, metal in even_labels:
+    pair.shapes(layout.layer(metal, 2)).insert(db.DBox(x0, y0, x1, y1))
+    pair.shapes(layout.layer(metal, 25)).insert(db.DText(PAIR_NETS.get(net, net), (x0 + x1) / 2, (y0 + y1) / 2))
 
-# write the slice
-out = os.path.join(ROOT, "build", "gds", "slice.gds")
-os.makedirs(os.path.dirname(out), exist_ok=True)
-layout.write(out)
-box = top.dbbox()
-print(f"slice: {box.width():.2f} x {box.height():.2f} um written to {os.path.relpath(out, ROOT)}")
+# write each cell with its PCells to a file of its own
+os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
+for cell in (even, odd, pair):
+    out = os.path.join(ROOT, "build", "gds", f"{cell.name}.gds")
+    options = db.SaveLayoutOptions()
+    options.clear_cells()
+    options.add_cell(cell.cell_index())
+    layout.write(out, options)
+    box = cell.dbbox()
+    print(f"slice: {cell.name} {box.width():.2f} x {box.height():.2f} um written to {os.path.relpath(out, ROOT)}")

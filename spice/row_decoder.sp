@@ -9,8 +9,8 @@ XN_B M B VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 * long pull-up, since six of the eight lines idle low
 XO_N LINE LINEB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XO_P LINE LINEB VDD VDD sg13_lv_pmos w=1.50u l=0.18u ng=1
-* estimated wire load, a line along 16 rows of 3.5 um
-XCW LINE VSS cparasitic c=11f
+* estimated wire load, a line along 16 rows of 5.01 um (80 um)
+XCW LINE VSS cparasitic c=16f
 .ends row_predecode
 
 * row gate and drivers
@@ -62,14 +62,15 @@ XHIGH1 HIGH1 ARB4 AR3 VDD VSS row_predecode
 XHIGH2 HIGH2 AR4 ARB3 VDD VSS row_predecode
 XHIGH3 HIGH3 AR4 AR3 VDD VSS row_predecode
 
-* estimated wire load, WLEN along the 16 row gates
-XCWLEN WLEN VSS cparasitic c=11f
+* estimated wire load, WLEN along the 16 row gates of 5.01 um (80 um)
+XCWLEN WLEN VSS cparasitic c=16f
 
 * write enable for the WLB gates
 * WEF settles from its flop well before WLEN rises, so this stage is small.
 XWEB_N WEB WEF VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XWEB_P WEB WEF VDD VDD sg13_lv_pmos w=0.80u l=0.15u ng=1
-XCWEB WEB VSS cparasitic c=11f
+* estimated wire load, WEB along the 16 row gates of 5.01 um (80 um)
+XCWEB WEB VSS cparasitic c=16f
 
 * rows
 XROW0 WL0 WLB0 LOW0 HIGH0 WLEN WEB VDD VSS row_driver

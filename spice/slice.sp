@@ -73,3 +73,8 @@ XMP BL SELB SN VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XSP SO SN VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XSN SO SN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 .ends slice
+
+* odd column of a pair, drawn with the tapped and crossing select tracks exchanged
+.subckt slice_odd WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 PREB WSEL WSELB WSELX WSELXB DIN SEL SELB SELX SELXB ASSIST0 ASSIST1 ASSISTB0 ASSISTB1 SN SO VDD VSS
+X0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 PREB WSEL WSELB WSELX WSELXB DIN SEL SELB SELX SELXB ASSIST0 ASSIST1 ASSISTB0 ASSISTB1 SN SO VDD VSS slice
+.ends slice_odd
