@@ -72,9 +72,9 @@ vwe we_in 0 pwl(0n 0 2n 0 2.1n {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 161n {v
 xbwe we we_in vdd 0 sg13g2_buf_1
 vtwe twe_in 0 pwl(0n 0 161n 0 161.1n {vdd})
 xbtwe twe twe_in vdd 0 sg13g2_buf_1
-vassist0 assist0_in 0 pwl(0n 0 161n 0 161.1n {vdd})
+vassist0 assist0_in 0 pwl(0n 0 90n 0 90.1n {vdd} 161n {vdd} 161.1n 0)
 xbassist0 assist0 assist0_in vdd 0 sg13g2_buf_1
-vassist1 assist1_in 0 pwl(0n {vdd} 161n {vdd} 161.1n 0)
+vassist1 assist1_in 0 pwl(0n {vdd} 90n {vdd} 90.1n 0 161n 0 161.1n {vdd})
 xbassist1 assist1 assist1_in vdd 0 sg13g2_buf_1
 vso0 so0_in 0 pwl(0n 0 44n 0 44.1n {vdd} 124n {vdd} 124.1n 0 165n 0 165.1n {vdd})
 xbso0 so0 so0_in vdd 0 sg13g2_buf_1
@@ -203,7 +203,7 @@ xlq7 q7_pin q7 vdd 0 sg13g2_buf_1
 cq7 q7 0 10f
 
 .control
-save clk clkg wcol lat vddc vdut#branch wsel0 wsel1 wsel0b wsel1b as0 as1 asb0 asb1 arb1 arb2 arb3 arb4 sel0 sel1b ar1 ar2 ar3 ar4 sel1 sel0b wef din0 din1 din2 din3 din4 din5 din6 din7 q0 q1 q2 q3 q4 q5 q6 q7
+save clk clkg wcol lat vddc vdut#branch assist0 wsel0 wsel1 wsel0b wsel1b as0 as1 asb0 asb1 arb1 arb2 arb3 arb4 sel0 sel1b ar1 ar2 ar3 ar4 sel1 sel0b wef din0 din1 din2 din3 din4 din5 din6 din7 q0 q1 q2 q3 q4 q5 q6 q7
 tran 50p 215n
 let half = 0.5*v(vddc)[0]
 
@@ -225,10 +225,12 @@ end
 meas tran clkg_delay trig v(clk) val=$&half td=45n rise=1 targ v(clkg) val=$&half td=45n rise=1
 let clkg_delay_ns = clkg_delay*1e9
 
-* assist lines, changed on the last read
+* assist lines, code 2 to code 1 while HOLD is high
+* A failed measure keeps its old value, so each one starts from a failing value.
 let as_delay_ns = 0
 foreach n as0 as1 asb0 asb1
-  meas tran delay trig v(clk) val=$&half td=165n rise=1 targ v($n) val=$&half td=165n cross=1
+  let delay = 1
+  meas tran delay trig v(assist0) val=$&half td=85n rise=1 targ v($n) val=$&half td=85n cross=1
   if delay*1e9 > as_delay_ns
     let as_delay_ns = delay*1e9
   end
@@ -243,27 +245,121 @@ if wselb_fall > wsel_rise
 end
 
 * write select glitches on reads and on the other column
+* A window outside the run reads 0 without an error, so the count also takes
+* the write select that must rise, on the write to column 1.
 let wsel_glitch = 0
+let peak = 2*half
 meas tran peak max v(wsel0) from=0n to=40n
 if peak > half
   let wsel_glitch = wsel_glitch + 1
 end
 foreach n wsel0 wsel1
+  let peak = 2*half
   meas tran peak max v($n) from=40n to=215n
   if peak > half
     let wsel_glitch = wsel_glitch + 1
   end
 end
+let peak = 0
+meas tran peak max v(wsel1) from=0n to=40n
+if peak < half
+  let wsel_glitch = wsel_glitch + 1
+end
 
-* clock edges while HOLD is high
+* clock edges while HOLD is high, and the edge that HOLD low lets through
 let held_edges = 0
+let peak = 2*half
 meas tran peak max v(clkg) from=0n to=4n
 if peak > half
   let held_edges = held_edges + 1
 end
+let peak = 2*half
 meas tran peak max v(clkg) from=76n to=115n
 if peak > half
   let held_edges = held_edges + 1
+end
+let peak = 0
+meas tran peak max v(clkg) from=40n to=75n
+if peak < half
+  let held_edges = held_edges + 1
+end
+
+* assist code on the lines
+let assist_errors = 0
+* code 2 from the start
+set at = 50n
+set hi = ( as1 asb0 )
+set lo = ( as0 asb1 )
+foreach n $hi
+  let level = 0
+  meas tran level find v($n) at=$at
+  if level < half
+    let assist_errors = assist_errors + 1
+  end
+end
+foreach n $lo
+  let level = 2*half
+  meas tran level find v($n) at=$at
+  if level > half
+    let assist_errors = assist_errors + 1
+  end
+end
+
+* code 1, taken while HOLD is high
+set at = 110n
+set hi = ( as0 asb1 )
+set lo = ( as1 asb0 )
+foreach n $hi
+  let level = 0
+  meas tran level find v($n) at=$at
+  if level < half
+    let assist_errors = assist_errors + 1
+  end
+end
+foreach n $lo
+  let level = 2*half
+  meas tran level find v($n) at=$at
+  if level > half
+    let assist_errors = assist_errors + 1
+  end
+end
+
+* code 1 held, pins at code 2 with HOLD low
+set at = 190n
+set hi = ( as0 asb1 )
+set lo = ( as1 asb0 )
+foreach n $hi
+  let level = 0
+  meas tran level find v($n) at=$at
+  if level < half
+    let assist_errors = assist_errors + 1
+  end
+end
+foreach n $lo
+  let level = 2*half
+  meas tran level find v($n) at=$at
+  if level > half
+    let assist_errors = assist_errors + 1
+  end
+end
+
+* code 2, taken once HOLD rises again
+set at = 214n
+set hi = ( as1 asb0 )
+set lo = ( as0 asb1 )
+foreach n $hi
+  let level = 0
+  meas tran level find v($n) at=$at
+  if level < half
+    let assist_errors = assist_errors + 1
+  end
+end
+foreach n $lo
+  let level = 2*half
+  meas tran level find v($n) at=$at
+  if level > half
+    let assist_errors = assist_errors + 1
+  end
 end
 
 * settled flop outputs, timing is judged by clk_to_out_ns
@@ -455,7 +551,7 @@ meas tran leak avg i(vdut) from=205n to=215n
 let leak_na = -1e9*leak
 
 print clk_to_out_ns clkg_delay_ns as_delay_ns wsel_delay_ns
-print held_edges wsel_glitch flop_errors test_mux_errors latch_errors
+print held_edges wsel_glitch assist_errors flop_errors test_mux_errors latch_errors
 print energy_fj energy_write_fj energy_read_fj energy_hold_fj leak_na
 rusage time
 .endc

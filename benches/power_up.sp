@@ -89,6 +89,7 @@ xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
 .save v(xm.wl0) v(xm.wl1) v(xm.wl2) v(xm.wl3) v(xm.wl4) v(xm.wl5) v(xm.wl6) v(xm.wl7)
 .save v(xm.wl8) v(xm.wl9) v(xm.wl10) v(xm.wl11) v(xm.wl12) v(xm.wl13) v(xm.wl14) v(xm.wl15)
 .save v(xm.xpulse.run) v(xm.preb)
+.save v(xm.as0) v(xm.as1) v(xm.asb0) v(xm.asb1)
 .tran 1n {t_end}
 
 * word lines over the whole run
@@ -113,5 +114,11 @@ xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
 .meas tran run_end_v find v(xm.xpulse.run) at={t_end}
 .meas tran preb_end_v find v(xm.preb) at={t_end}
 
-.meas tran power_up_errors param='(wl0_max > vdd/2) + (wl1_max > vdd/2) + (wl2_max > vdd/2) + (wl3_max > vdd/2) + (wl4_max > vdd/2) + (wl5_max > vdd/2) + (wl6_max > vdd/2) + (wl7_max > vdd/2) + (wl8_max > vdd/2) + (wl9_max > vdd/2) + (wl10_max > vdd/2) + (wl11_max > vdd/2) + (wl12_max > vdd/2) + (wl13_max > vdd/2) + (wl14_max > vdd/2) + (wl15_max > vdd/2) + (run_end_v > 0.1*vdd) + (preb_end_v > 0.1*vdd)'
+* assist lines at the end, the pins' code 1 taken while HOLD was high
+.meas tran as0_end_v find v(xm.as0) at={t_end}
+.meas tran as1_end_v find v(xm.as1) at={t_end}
+.meas tran asb0_end_v find v(xm.asb0) at={t_end}
+.meas tran asb1_end_v find v(xm.asb1) at={t_end}
+
+.meas tran power_up_errors param='(wl0_max > vdd/2) + (wl1_max > vdd/2) + (wl2_max > vdd/2) + (wl3_max > vdd/2) + (wl4_max > vdd/2) + (wl5_max > vdd/2) + (wl6_max > vdd/2) + (wl7_max > vdd/2) + (wl8_max > vdd/2) + (wl9_max > vdd/2) + (wl10_max > vdd/2) + (wl11_max > vdd/2) + (wl12_max > vdd/2) + (wl13_max > vdd/2) + (wl14_max > vdd/2) + (wl15_max > vdd/2) + (run_end_v > 0.1*vdd) + (preb_end_v > 0.1*vdd) + (as0_end_v < 0.9*vdd) + (as1_end_v > 0.1*vdd) + (asb0_end_v > 0.1*vdd) + (asb1_end_v < 0.9*vdd)'
 .end

@@ -162,6 +162,10 @@ xwlat lat 0 cparasitic c=16f
 .meas tran lat_in_write max v(lat) from=0 to={t2}
 .meas tran wcol_in_read max v(wcol) from={t2} to={2*period}
 .meas tran wlb_in_read min v(wlb15) from={t2} to={2*period}
+* A window outside the run reads 0 without an error, so each line's own
+* pulse is measured the same way and a missing one counts as a stray pulse.
+.meas tran wcol_in_write max v(wcol) from=0 to={t2}
+.meas tran wlb_in_write min v(wlb0) from=0 to={t2}
 
 * unselected rows
 * A row counts as wrong if its WL rose or its WLB fell past VDD/2 while it was
@@ -219,7 +223,7 @@ xwlat lat 0 cparasitic c=16f
 .meas tran lat_end_ns param='(wlen_r_down - lat_down)*1e9'
 .meas tran lat_hold_ns param='(pre_r_down - lat_down)*1e9'
 .meas tran pre_after_ns param='min(pre_w_down - max(wl_w_down, wcol_down), pre_r_down - wl_r_down)*1e9'
-.meas tran stray_pulses param='(lat_in_write > vdd/2) + (wcol_in_read > vdd/2) + (wlb_in_read < vdd/2)'
+.meas tran stray_pulses param='(lat_in_write > vdd/2) + (wcol_in_read > vdd/2) + (wlb_in_read < vdd/2) + (lat_peak_v < vdd/2) + (wcol_in_write < vdd/2) + (wlb_in_write > vdd/2)'
 .meas tran wrong_rows param='max(wl0_max > vdd/2, wlb0_min < vdd/2) + max(wl1_max > vdd/2, wlb1_min < vdd/2) + max(wl2_max > vdd/2, wlb2_min < vdd/2) + max(wl3_max > vdd/2, wlb3_min < vdd/2) + max(wl4_max > vdd/2, wlb4_min < vdd/2) + max(wl5_max > vdd/2, wlb5_min < vdd/2) + max(wl6_max > vdd/2, wlb6_min < vdd/2) + max(wl7_max > vdd/2, wlb7_min < vdd/2) + max(wl8_max > vdd/2, wlb8_min < vdd/2) + max(wl9_max > vdd/2, wlb9_min < vdd/2) + max(wl10_max > vdd/2, wlb10_min < vdd/2) + max(wl11_max > vdd/2, wlb11_min < vdd/2) + max(wl12_max > vdd/2, wlb12_min < vdd/2) + max(wl13_max > vdd/2, wlb13_min < vdd/2) + max(wl14_max > vdd/2, wlb14_min < vdd/2) + max(wl15_max > vdd/2, wlb15_min < vdd/2)'
 .meas tran energy_pulse_fj param='-charge_pulse*vdd*1e15'
 .meas tran energy_decoder_fj param='-charge_decode*vdd*1e15'

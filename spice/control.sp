@@ -52,6 +52,27 @@ XSKN2 S CKB SKN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XSKN1 SKN Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends control_flop_select
 
+* assist code latch with both line drivers, open while EN is high
+* Each line drives the gates of 16 long assist legs (5 to 10 um2) and the wire
+* across the array. Both drivers hang on the storage node pair, so AS and ASB
+* move within one stage of each other.
+.subckt control_assist D EN ENB Q QB VDD VSS
+XIN L EN D VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XIP L ENB D VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XLN LB L VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XLP LB L VDD VDD sg13_lv_pmos w=0.60u l=0.15u ng=1
+* keeper, on while EN is low
+XKP1 KP LB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XKP2 L EN KP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XKN2 L ENB KN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XKN1 KN LB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* line drivers
+XQN Q LB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XQP Q LB VDD VDD sg13_lv_pmos w=1.20u l=0.15u ng=1
+XQBN QB L VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XQBP QB L VDD VDD sg13_lv_pmos w=1.20u l=0.15u ng=1
+.ends control_assist
+
 * test select, TA when TEST is high
 .subckt control_select A TA TEST TESTB Y VDD VSS
 XAN Y TESTB A VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
@@ -95,7 +116,7 @@ XEKN2 EN CLK EKN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XEKN1 EKN ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * clock gate
-* CLKGB and CLKG each carry 68 flop gates and the wire, about 40 fF.
+* CLKGB and CLKG each carry 60 flop gates and the wire, about 36 fF.
 * EN settles in the low phase, so its pull-up can be small.
 XGN2 CLKGB CLK GN VSS sg13_lv_nmos w=4.00u l=0.13u ng=2
 XGN1 GN EN VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=2
@@ -126,15 +147,15 @@ XFD6 DM6 CLKG CLKGB DIN6 VDD VSS control_flop
 XFD7 DM7 CLKG CLKGB DIN7 VDD VSS control_flop
 XFWE WM CLKG CLKGB WEF VDD VSS control_flop
 
-* assist flops
-* AS and ASB settle in a few ns, which is allowed because ASSIST only
-* changes across a hold.
-XFS0 ASSIST0 CLKG CLKGB AS0 VDD VSS control_flop
-XFS1 ASSIST1 CLKG CLKGB AS1 VDD VSS control_flop
-XSB0N ASB0 AS0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XSB0P ASB0 AS0 VDD VDD sg13_lv_pmos w=0.40u l=0.20u ng=1
-XSB1N ASB1 AS1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XSB1P ASB1 AS1 VDD VDD sg13_lv_pmos w=0.40u l=0.20u ng=1
+* assist code latch, open while HOLD is high
+* The code is taken only across a hold, so it has settled on the column rails
+* before the first access after HOLD falls, and CLK low with HOLD high at
+* power-up loads the pins' code. ASSIST must be steady from 5 ns before HOLD
+* falls until HOLD rises again, since the lines take up to 3.4 ns (ss_cold).
+XHBN HOLDB HOLD VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XHBP HOLDB HOLD VDD VDD sg13_lv_pmos w=0.40u l=0.20u ng=1
+XAS0 ASSIST0 HOLD HOLDB AS0 ASB0 VDD VSS control_assist
+XAS1 ASSIST1 HOLD HOLDB AS1 ASB1 VDD VSS control_assist
 
 * row address complements
 XRB1N ARB1 AR1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
