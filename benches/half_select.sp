@@ -33,20 +33,28 @@ xpulse clkg wef preb wlen wcol lat vdd 0 pulse_gen
 * WLB asserted on writes only as in the decoder.
 xbwl  wl0  wlen vdd 0 sg13g2_buf_4
 xbwlb wlb0 wlen wef vdd 0 sg13g2_nand2_2
-xcwl  wl0  0 cparasitic c=16f
-xcwlb wlb0 0 cparasitic c=16f
 
-* wire loads of the lines across 16 columns of 5 um
-xcpre preb 0 cparasitic c=16f
-xcws0 wsel0 0 cparasitic c=16f
-xcws0b wsel0b 0 cparasitic c=16f
-xcws1 wsel1 0 cparasitic c=16f
-xcws1b wsel1b 0 cparasitic c=16f
-xcsel0 sel0 0 cparasitic c=16f
-xcsel0b sel0b 0 cparasitic c=16f
-xcsel1 sel1 0 cparasitic c=16f
-xcsel1b sel1b 0 cparasitic c=16f
-xclat lat 0 cparasitic c=16f
+* wire loads of the row's lines
+* Each slice carries its own share of every line across the row, so only the
+* 12 columns of 6.86 um that the bench leaves out and a 5 um lead-in are added
+* here, 87.3 um at 0.2 fF/um. LAT runs along the 8 latches with its lead-in,
+* 114.8 um.
+xcwl  wl0  0 cparasitic c=17.46f
+xcwlb wlb0 0 cparasitic c=17.46f
+xcpre preb 0 cparasitic c=17.46f
+xcws0 wsel0 0 cparasitic c=17.46f
+xcws0b wsel0b 0 cparasitic c=17.46f
+xcws1 wsel1 0 cparasitic c=17.46f
+xcws1b wsel1b 0 cparasitic c=17.46f
+xcsel0 sel0 0 cparasitic c=17.46f
+xcsel0b sel0b 0 cparasitic c=17.46f
+xcsel1 sel1 0 cparasitic c=17.46f
+xcsel1b sel1b 0 cparasitic c=17.46f
+xcas0 as0 0 cparasitic c=17.46f
+xcas1 as1 0 cparasitic c=17.46f
+xcasb0 asb0 0 cparasitic c=17.46f
+xcasb1 asb1 0 cparasitic c=17.46f
+xclat lat 0 cparasitic c=22.95f
 
 * two pairs, bits 0 and 1
 xcol0 wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb wsel0 wsel0b wsel1 wsel1b din0 sel0 sel0b sel1 sel1b as0 as1 asb0 asb1 sn0 so0 vdd 0 slice

@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-from make_decks import ROWS, cell_ic, checkerboard, extreme
+from make_decks import ROWS, cell_ic, checkerboard, extreme, q_ic
 
 HERE = Path(__file__).resolve().parent
 NOTICE = "* Written by benches/make_pair.py; edit that script, not this deck."
@@ -40,16 +40,25 @@ SOLVER = [
 # twice as often, so the cap stays on the whole access.
 STEP_CAP = 0.1
 
-# flip level, a second transient slow enough to be a DC sweep: each held
-# neighbour's Q is ramped from Q_FROM to Q_TO of the way from its held level
-# to the other over Q_RAMP_US microseconds, under a step cap of Q_STEP_CAP_US,
-# with its column's drooping rail held at the extreme that the write reached.
+# flip level, a second transient slow enough to be a DC sweep: the Q of each
+# held neighbour and half-selected cell is ramped from Q_FROM to Q_TO of the
+# way from its held level to the other over Q_RAMP_US microseconds, under a
+# step cap of Q_STEP_CAP_US, with a written column's drooping rail held at the
+# extreme that the write reached.
 # A 10 us cap moves each flip level by less than 1 mV from a 5 us cap, for
 # about 260 fewer Newton iterations.
 Q_FROM = 0.25
 Q_TO = 0.8
 Q_RAMP_US = 1000.0
 Q_STEP_CAP_US = 10.0
+
+# wire loads, from the drawn pitch
+COLUMNS = 16
+COLUMN_UM = 6.86
+LEAD_IN_UM = 5.0
+FF_PER_UM = 0.2
+SLICES = 6
+LATCHES = 8
 
 
 def pwl_edges(edges, start):
@@ -61,6 +70,16 @@ def pwl_edges(edges, start):
         level = "{vdd}" if value else "0"
         points.append(f"{time + 0.1:g}n {level}")
     return " ".join(points)
+
+
+ROW_WIRE_UM = (COLUMNS - SLICES) * COLUMN_UM + LEAD_IN_UM
+LAT_WIRE_UM = COLUMNS * COLUMN_UM + LEAD_IN_UM
+ROW_WIRE = f"c={ROW_WIRE_UM * FF_PER_UM:.2f}f"
+LAT_WIRE = f"c={LAT_WIRE_UM * FF_PER_UM:.2f}f"
+
+# latch inputs, the pairs' outputs first
+LATCH_INPUTS = ["soa", "sob"] + ["soc"] * 3 + ["sod"] * 3
+LATCH_LINES = "\n".join(f"xlat{index} {node} lat lq{index} vdd 0 latch" for index, node in enumerate(LATCH_INPUTS))
 
 
 PAIR_WRITE_CIRCUIT = f"""\
@@ -85,8 +104,6 @@ xtie_lo lo vdd 0 sg13g2_tielo
 xpulse clkg wef preb wlen wcol lat vdd 0 pulse_gen
 xbwl  wl0  wlen vdd 0 sg13g2_buf_4
 xbwlb wlb0 wlen wef vdd 0 sg13g2_nand2_2
-xcwl  wl0  0 cparasitic c=16f
-xcwlb wlb0 0 cparasitic c=16f
 
 * column write select, A0 low
 xbws  ws  wcol vdd 0 sg13g2_buf_4
@@ -100,11 +117,20 @@ xbas1  as1  as1_in vdd 0 sg13g2_buf_1
 xbasb0 asb0 as0_in vdd 0 sg13g2_inv_1
 xbasb1 asb1 as1_in vdd 0 sg13g2_inv_1
 
-* wire loads of the lines across 16 columns of 5 um
-xcpre preb 0 cparasitic c=16f
-xcws  ws   0 cparasitic c=16f
-xcwsb wsb  0 cparasitic c=16f
-xclat lat  0 cparasitic c=16f
+* wire loads of the row's lines
+* Each slice carries its own share of every line across the row, so only the
+* {COLUMNS - SLICES} columns that the bench leaves out and the lead-in are added here,
+* {ROW_WIRE_UM:.1f} um. LAT runs along the 8 latches with its lead-in, {LAT_WIRE_UM:.1f} um.
+xcwl  wl0  0 cparasitic {ROW_WIRE}
+xcwlb wlb0 0 cparasitic {ROW_WIRE}
+xcpre preb 0 cparasitic {ROW_WIRE}
+xcws  ws   0 cparasitic {ROW_WIRE}
+xcwsb wsb  0 cparasitic {ROW_WIRE}
+xcas0  as0  0 cparasitic {ROW_WIRE}
+xcas1  as1  0 cparasitic {ROW_WIRE}
+xcasb0 asb0 0 cparasitic {ROW_WIRE}
+xcasb1 asb1 0 cparasitic {ROW_WIRE}
+xclat lat  0 cparasitic {LAT_WIRE}
 
 * pairs
 * xa and xah form one pair, xb and xbh another; xc and xd stand alone, with an
@@ -116,12 +142,17 @@ xbh {WORD_LINES} preb lo hi ws wsb lo lo hi hi lo as0 as1 asb0 asb1 snb sob vdd 
 xc  {WORD_LINES} preb ws wsb lo hi hi hi lo lo hi as0 as1 asb0 asb1 snc soc vdd 0 slice
 xd  {WORD_LINES} preb ws wsb lo hi lo hi lo lo hi as0 as1 asb0 asb1 snd sod vdd 0 slice
 
+* read latches
+* LAT drives the row's 8 latches. Two take the pairs' outputs and the other
+* six are shared between the lone columns' outputs.
+{LATCH_LINES}
+
 * forcing for the flip level, open during the access
 * A second transient holds each written column's drooping rail (VGND for a
 * held 0, VVDD for a held 1) at the extreme that the write reached and ramps
-* each held neighbour's Q through a 0 V source, so slowly that the source's
-* current is the cell's static restoring current. It changes sign at the
-* cell's unstable point: the Q level at which the neighbour loses its state,
+* the Q of each held neighbour and half-selected cell through a 0 V source, so
+* slowly that the source's current is the cell's static restoring current. It
+* changes sign at the cell's unstable point: the Q level at which it loses its state,
 * on its own devices and mismatch draw. With Q forced there is one solution
 * at every step, and the transient starts from the initial conditions where
 * a DC sweep's own operating point failed in some samples.
@@ -155,8 +186,18 @@ def held_neighbours():
     return found
 
 
+def half_selected():
+    """(instance, row, held value) of every half-selected cell on the written row."""
+    return [(instance, 0, states[0]) for instance, states, _ in PAIR_WRITE_STATES if instance not in WRITTEN]
+
+
+def forced_cells():
+    """(instance, row, held value) of every cell whose flip level is found by forcing its Q."""
+    return held_neighbours() + half_selected()
+
+
 def forcing():
-    """Rail and Q forcing of the written columns, open until the access is over."""
+    """Rail forcing of the written columns and Q forcing of the measured cells, open until the access is over."""
     lines = []
     for instance, value in WRITTEN.items():
         rail = "vgnd" if value else "vvdd"
@@ -165,7 +206,7 @@ def forcing():
             f"vhold_{instance} hold_{instance} 0 {idle}",
             f"bforce_{instance} {instance}.{rail} 0 i = v(gforce)*(v({instance}.{rail}) - v(hold_{instance}))",
         ]
-    for instance, row, old in held_neighbours():
+    for instance, row, old in forced_cells():
         label = f"{instance}{row}"
         lines += [
             f"rq_{label} q{old}sweep qf_{label} 1e15",
@@ -183,12 +224,18 @@ def pair_write():
     lines.append("* start states")
     for instance, states, comment in PAIR_WRITE_STATES:
         lines += [f"* {comment}"] + cell_ic(instance, states)
+    lines += [
+        "* read latches, output low",
+        "* Without a start state the latches' keeper loops left the operating point",
+        "* to the transient fallback in ss_cold sample 18.",
+    ]
+    lines += [q_ic(f"lq{index}", 0) for index in range(len(LATCH_INPUTS))]
 
     # analysis
     nodes = ["vdd", "wl0", "lat", "soa", "sob", "xa.vgnd", "xb.vvdd", "xc.vgnd", "xd.vvdd", "xpulse.run"]
     for instance, states, _ in PAIR_WRITE_STATES:
         nodes += [f"{instance}.xc{row}.{node}" for row in ROWS for node in ("q", "qb")]
-    nodes += ["q0sweep", "q1sweep"] + [f"vq_{instance}{row}#branch" for instance, row, _ in held_neighbours()]
+    nodes += ["q0sweep", "q1sweep"] + [f"vq_{instance}{row}#branch" for instance, row, _ in forced_cells()]
     lines += ["", "* analysis", ".control"]
     lines += [f"save {' '.join(nodes[start:start + 8])}" for start in range(0, len(nodes), 8)]
     lines += [
@@ -253,6 +300,17 @@ def pair_write():
         "",
     ]
 
+    # half-selected cells on the written row
+    # Their bitline floats during the word line (precharge, driver and mux leg
+    # off), and a cell holding 0 discharges it within a few ns, so the static
+    # read SNM with WLB on and the bitline held at VDD overstates the stress.
+    # The cell's own peak Q against the floating bitline is what it sees.
+    lines += ["* peak Q of each half-selected cell on the written row, against its floating bitline"]
+    for instance, row, held in half_selected():
+        extreme_of = "min" if held else "max"
+        lines.append(f"meas tran peak_{instance}{row} {extreme_of} v({instance}.xc{row}.q) {window}")
+    lines.append("")
+
     # read back of the written cells of the two pairs, and the latch pulse
     lines += [
         "* read of the written cells, LAT's start less SO's crossing",
@@ -286,10 +344,10 @@ def pair_write():
         lines.append(f"let write_errors = write_errors + (v({instance}.xc0.q)[last] {test} half)")
     lines += ["print flips write_errors", ""]
 
-    # flip level of every held neighbour on its own devices
+    # flip level of every forced cell on its own devices
     lines += [
-        "* flip level of each neighbour: the Q at which its restoring current changes sign",
-        "* with its column's drooping rail held at the write's extreme",
+        "* flip level of each neighbour and half-selected cell: the Q at which its restoring",
+        "* current changes sign, with a written column's drooping rail held at the write's extreme",
     ]
     for instance, value in WRITTEN.items():
         rail, extreme_of = ("vgnd", "max") if value else ("vvdd", "min")
@@ -298,26 +356,28 @@ def pair_write():
             f"alter vhold_{instance} dc = droop_{instance}",
         ]
     lines += ["alter vgforce dc = 1"]
-    lines += [f"alter rq_{instance}{row} 1" for instance, row, _ in held_neighbours()]
+    lines += [f"alter rq_{instance}{row} 1" for instance, row, _ in forced_cells()]
     lines += [
         "* clock and write enable low from the start",
         "alter @vclk[pwl] = [ 0 0 1 0 ]",
         "alter @vwe[pwl] = [ 0 0 1 0 ]",
         f"tran {Q_STEP_CAP_US:g}u {Q_RAMP_US:g}u 0 {Q_STEP_CAP_US:g}u",
     ]
-    q_margins = []
-    for instance, row, old in held_neighbours():
+    margins = {}
+    for instance, row, old in forced_cells():
         label = f"{instance}{row}"
         if old == 0:
             lines.append(f"meas tran flip_{label} find v(q0sweep) when i(vq_{label})=0 fall=last")
-            q_margins.append(f"(flip_{label} - tran1.peak_{label})")
+            margins[label] = f"(flip_{label} - tran1.peak_{label})"
         else:
             lines.append(f"meas tran flip_{label} find v(q1sweep) when i(vq_{label})=0 rise=last")
-            q_margins.append(f"(tran1.peak_{label} - flip_{label})")
-    lines += extreme("q_margin", q_margins, False)
+            margins[label] = f"(tran1.peak_{label} - flip_{label})"
+    lines += extreme("q_margin", [margins[f"{instance}{row}"] for instance, row, _ in held_neighbours()], False)
+    lines += extreme("half_margin", [margins[f"{instance}{row}"] for instance, row, _ in half_selected()], False)
     lines += [
         "let neighbour_q_margin_mv = 1000*q_margin",
-        "print neighbour_q_margin_mv",
+        "let half_select_q_margin_mv = 1000*half_margin",
+        "print neighbour_q_margin_mv half_select_q_margin_mv",
         "rusage time",
         ".endc",
         ".end",

@@ -30,8 +30,6 @@ xtie_lo lo vdd 0 sg13g2_tielo
 xpulse clkg wef preb wlen wcol lat vdd 0 pulse_gen
 xbwl  wl0  wlen vdd 0 sg13g2_buf_4
 xbwlb wlb0 wlen wef vdd 0 sg13g2_nand2_2
-xcwl  wl0  0 cparasitic c=16f
-xcwlb wlb0 0 cparasitic c=16f
 
 * column write select, A0 low
 xbws  ws  wcol vdd 0 sg13g2_buf_4
@@ -45,11 +43,20 @@ xbas1  as1  as1_in vdd 0 sg13g2_buf_1
 xbasb0 asb0 as0_in vdd 0 sg13g2_inv_1
 xbasb1 asb1 as1_in vdd 0 sg13g2_inv_1
 
-* wire loads of the lines across 16 columns of 5 um
-xcpre preb 0 cparasitic c=16f
-xcws  ws   0 cparasitic c=16f
-xcwsb wsb  0 cparasitic c=16f
-xclat lat  0 cparasitic c=16f
+* wire loads of the row's lines
+* Each slice carries its own share of every line across the row, so only the
+* 10 columns that the bench leaves out and the lead-in are added here,
+* 73.6 um. LAT runs along the 8 latches with its lead-in, 114.8 um.
+xcwl  wl0  0 cparasitic c=14.72f
+xcwlb wlb0 0 cparasitic c=14.72f
+xcpre preb 0 cparasitic c=14.72f
+xcws  ws   0 cparasitic c=14.72f
+xcwsb wsb  0 cparasitic c=14.72f
+xcas0  as0  0 cparasitic c=14.72f
+xcas1  as1  0 cparasitic c=14.72f
+xcasb0 asb0 0 cparasitic c=14.72f
+xcasb1 asb1 0 cparasitic c=14.72f
+xclat lat  0 cparasitic c=22.95f
 
 * pairs
 * xa and xah form one pair, xb and xbh another; xc and xd stand alone, with an
@@ -61,12 +68,24 @@ xbh wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi h
 xc  wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb ws wsb lo hi hi hi lo lo hi as0 as1 asb0 asb1 snc soc vdd 0 slice
 xd  wl0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo wlb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi preb ws wsb lo hi lo hi lo lo hi as0 as1 asb0 asb1 snd sod vdd 0 slice
 
+* read latches
+* LAT drives the row's 8 latches. Two take the pairs' outputs and the other
+* six are shared between the lone columns' outputs.
+xlat0 soa lat lq0 vdd 0 latch
+xlat1 sob lat lq1 vdd 0 latch
+xlat2 soc lat lq2 vdd 0 latch
+xlat3 soc lat lq3 vdd 0 latch
+xlat4 soc lat lq4 vdd 0 latch
+xlat5 sod lat lq5 vdd 0 latch
+xlat6 sod lat lq6 vdd 0 latch
+xlat7 sod lat lq7 vdd 0 latch
+
 * forcing for the flip level, open during the access
 * A second transient holds each written column's drooping rail (VGND for a
 * held 0, VVDD for a held 1) at the extreme that the write reached and ramps
-* each held neighbour's Q through a 0 V source, so slowly that the source's
-* current is the cell's static restoring current. It changes sign at the
-* cell's unstable point: the Q level at which the neighbour loses its state,
+* the Q of each held neighbour and half-selected cell through a 0 V source, so
+* slowly that the source's current is the cell's static restoring current. It
+* changes sign at the cell's unstable point: the Q level at which it loses its state,
 * on its own devices and mismatch draw. With Q forced there is one solution
 * at every step, and the transient starts from the initial conditions where
 * a DC sweep's own operating point failed in some samples.
@@ -146,6 +165,10 @@ rq_xc1 q0sweep qf_xc1 1e15
 vq_xc1 qf_xc1 xc.xc1.q 0
 rq_xd1 q1sweep qf_xd1 1e15
 vq_xd1 qf_xd1 xd.xc1.q 0
+rq_xah0 q0sweep qf_xah0 1e15
+vq_xah0 qf_xah0 xah.xc0.q 0
+rq_xbh0 q1sweep qf_xbh0 1e15
+vq_xbh0 qf_xbh0 xbh.xc0.q 0
 
 * start states
 * written column, 1 over 0, every neighbour at 0
@@ -250,6 +273,17 @@ vq_xd1 qf_xd1 xd.xc1.q 0
 .ic v(xd.xc13.q)=0
 .ic v(xd.xc14.q)=0
 .ic v(xd.xc15.q)=0
+* read latches, output low
+* Without a start state the latches' keeper loops left the operating point
+* to the transient fallback in ss_cold sample 18.
+.ic v(lq0)=0
+.ic v(lq1)=0
+.ic v(lq2)=0
+.ic v(lq3)=0
+.ic v(lq4)=0
+.ic v(lq5)=0
+.ic v(lq6)=0
+.ic v(lq7)=0
 
 * analysis
 .control
@@ -282,7 +316,7 @@ save xd.xc15.q xd.xc15.qb q0sweep q1sweep vq_xa1#branch vq_xa2#branch vq_xa3#bra
 save vq_xa5#branch vq_xa6#branch vq_xa7#branch vq_xa8#branch vq_xa9#branch vq_xa10#branch vq_xa11#branch vq_xa12#branch
 save vq_xa13#branch vq_xa14#branch vq_xa15#branch vq_xb1#branch vq_xb2#branch vq_xb3#branch vq_xb4#branch vq_xb5#branch
 save vq_xb6#branch vq_xb7#branch vq_xb8#branch vq_xb9#branch vq_xb10#branch vq_xb11#branch vq_xb12#branch vq_xb13#branch
-save vq_xb14#branch vq_xb15#branch vq_xc1#branch vq_xd1#branch
+save vq_xb14#branch vq_xb15#branch vq_xc1#branch vq_xd1#branch vq_xah0#branch vq_xbh0#branch
 tran 1n 44n 0 0.1n
 let half = v(vdd)[0]/2
 let last = length(time) - 1
@@ -543,6 +577,10 @@ let margin = (margin + margin_xd1 - abs(margin - margin_xd1))/2
 let neighbour_margin_mv = 1000*margin
 print neighbour_margin_mv
 
+* peak Q of each half-selected cell on the written row, against its floating bitline
+meas tran peak_xah0 max v(xah.xc0.q) from=0 to=26n
+meas tran peak_xbh0 min v(xbh.xc0.q) from=0 to=26n
+
 * read of the written cells, LAT's start less SO's crossing
 meas tran t_lat when v(lat)=half rise=1
 meas tran t_lat_end when v(lat)=half fall=1
@@ -657,8 +695,8 @@ let write_errors = write_errors + (v(xc.xc0.q)[last] lt half)
 let write_errors = write_errors + (v(xd.xc0.q)[last] gt half)
 print flips write_errors
 
-* flip level of each neighbour: the Q at which its restoring current changes sign
-* with its column's drooping rail held at the write's extreme
+* flip level of each neighbour and half-selected cell: the Q at which its restoring
+* current changes sign, with a written column's drooping rail held at the write's extreme
 meas tran droop_xa max v(xa.vgnd) from=0 to=26n
 alter vhold_xa dc = droop_xa
 meas tran droop_xb min v(xb.vvdd) from=0 to=26n
@@ -700,6 +738,8 @@ alter rq_xb14 1
 alter rq_xb15 1
 alter rq_xc1 1
 alter rq_xd1 1
+alter rq_xah0 1
+alter rq_xbh0 1
 * clock and write enable low from the start
 alter @vclk[pwl] = [ 0 0 1 0 ]
 alter @vwe[pwl] = [ 0 0 1 0 ]
@@ -736,6 +776,8 @@ meas tran flip_xb14 find v(q1sweep) when i(vq_xb14)=0 rise=last
 meas tran flip_xb15 find v(q1sweep) when i(vq_xb15)=0 rise=last
 meas tran flip_xc1 find v(q0sweep) when i(vq_xc1)=0 fall=last
 meas tran flip_xd1 find v(q1sweep) when i(vq_xd1)=0 rise=last
+meas tran flip_xah0 find v(q0sweep) when i(vq_xah0)=0 fall=last
+meas tran flip_xbh0 find v(q1sweep) when i(vq_xbh0)=0 rise=last
 let q_margin = (flip_xa1 - tran1.peak_xa1)
 let q_margin = (q_margin + (flip_xa2 - tran1.peak_xa2) - abs(q_margin - (flip_xa2 - tran1.peak_xa2)))/2
 let q_margin = (q_margin + (flip_xa3 - tran1.peak_xa3) - abs(q_margin - (flip_xa3 - tran1.peak_xa3)))/2
@@ -768,8 +810,11 @@ let q_margin = (q_margin + (tran1.peak_xb14 - flip_xb14) - abs(q_margin - (tran1
 let q_margin = (q_margin + (tran1.peak_xb15 - flip_xb15) - abs(q_margin - (tran1.peak_xb15 - flip_xb15)))/2
 let q_margin = (q_margin + (flip_xc1 - tran1.peak_xc1) - abs(q_margin - (flip_xc1 - tran1.peak_xc1)))/2
 let q_margin = (q_margin + (tran1.peak_xd1 - flip_xd1) - abs(q_margin - (tran1.peak_xd1 - flip_xd1)))/2
+let half_margin = (flip_xah0 - tran1.peak_xah0)
+let half_margin = (half_margin + (tran1.peak_xbh0 - flip_xbh0) - abs(half_margin - (tran1.peak_xbh0 - flip_xbh0)))/2
 let neighbour_q_margin_mv = 1000*q_margin
-print neighbour_q_margin_mv
+let half_select_q_margin_mv = 1000*half_margin
+print neighbour_q_margin_mv half_select_q_margin_mv
 rusage time
 .endc
 .end
