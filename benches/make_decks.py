@@ -60,18 +60,8 @@ RUN = "xpulse.run"
 # the operating point with initial conditions at the cold corners. With the
 # pivot threshold of 0.01 below, pair_write ran 150 samples without a failure.
 SOLVER = [
-    "* solver",
-    "* At KLU's default pivot threshold (1e-3), quiet nodes carried about 10 uV of",
-    "* numerical noise, which stopped Newton and ended runs on 'timestep too small'.",
-    "* A threshold of 0.01 removes the noise at no cost. The 10 uV node tolerance",
-    "* saves a few percent of the iterations and moves no edge.",
-    "* Trapezoidal integration rang from point to point on stiff quiet nodes once",
-    "* the step grew after an access, and at 0.65 V the ringing ended the run the",
-    "* same way. A little damping (xmu 0.45, where 0.5 is pure trapezoidal) stops it.",
-    ".option klu pivrel=0.01 vntol=1e-5 xmu=0.45",
-    "* Gmin stepping in steps of 3 rather than 10 takes 14% to 34% fewer",
-    "* iterations to the operating point.",
-    ".option gminfactor=3",
+    "* solver settings, with the reason for each, shared with a user's testbench",
+    ".include ../spice/ilistor_solver.inc",
 ]
 
 # The edges set the step. The cap only bounds the idle part of each period.
@@ -153,7 +143,7 @@ def cell_node(instance, column, row, node):
     placed at the top of the deck, so the whole-macro decks name the slice's
     extracted nets (xc3_q) themselves.
     """
-    return f"{instance}.xcol{column}.xc{row}_{node}"
+    return f"{instance}.xpair{column // 2}.xcol{column % 2}.xc{row}_{node}"
 
 
 def cell_states(instance, state):
@@ -304,15 +294,31 @@ def state_file(bench, what, instances):
     return "\n".join(lines) + "\n"
 
 
+def held_runs(instance, start, stop):
+    """Control lines that count held_runs, the rises of RUN between start and stop (ns), from the saved points."""
+    run = f"v({instance}.{RUN})"
+    return [
+        "let run_high = " + run + " gt half",
+        "let run_rise = (run_high[1,last] - run_high[0,last-1]) gt 0",
+        f"let run_held = (time[1,last] gt {start:g}n) and (time[1,last] lt {stop:g}n)",
+        "let held_runs = mean(run_rise*run_held)*last",
+    ]
+
+
 def macro_pattern(writes=32, holds=3, reads=32):
     bench = "macro_pattern"
     total = writes + holds + reads
     end = edge(total) + 10
     accesses = [(index, "write", index, word_data(index)) for index in range(writes)]
     accesses += [(writes + holds + index, "read", index, None) for index in range(reads)]
-    inputs = access_inputs(accesses)
+
+    # A clock edge that leaked through the hold gate would write the
+    # complement of word 0, which the reads and the end state then count.
+    held = (writes, "write", 0, ~word_data(0) & 0xFF)
+    inputs = access_inputs(accesses[:writes] + [held] + accesses[writes:])
     inputs["CLK"] = clock(total, end)
-    inputs["HOLD"] = [(0.0, 1), (edge(0) - 5, 0), (edge(writes - 1) + 25, 1), (edge(writes + holds) - 5, 0)]
+    hold_rise, hold_fall = edge(writes - 1) + 25, edge(writes + holds) - 5
+    inputs["HOLD"] = [(0.0, 1), (edge(0) - 5, 0), (hold_rise, 1), (hold_fall, 0)]
 
     # cells start at the opposite of the data written over them
     written = [word_data(address) for address in WORDS]
@@ -329,6 +335,7 @@ def macro_pattern(writes=32, holds=3, reads=32):
     checks += read_checks([(index, f"r{address}", word_data(address)) for index, _, address, _ in accesses[writes:]]) + [""]
     checks += ["* every cell against its data at the end", "let cell_errors = 0"] + state_checks("cell_errors", "xm", final, "last")
     checks += ["let errors = start_errors + read_errors + cell_errors", ""]
+    checks += ["* pulse generator starts while HOLD is high"] + held_runs("xm", hold_rise, hold_fall) + [""]
 
     # energy of the access cycles, hold interval left out
     first, hold_start, hold_end = edge(0) - PERIOD / 2, edge(writes), edge(writes + holds)
@@ -344,7 +351,7 @@ def macro_pattern(writes=32, holds=3, reads=32):
     deck = macro_deck(f"* ilistor whole-macro pattern: {writes} writes, hold at 0.6 V, {reads} reads",
                       ["* Every cell starts at the opposite of the data written over it."], bench, supply,
                       ["vdd", "vdd#branch"] + [f"q{bit}" for bit in range(8)], [f"tran 0.5n {end:g}n 0 {MAX_STEP}"],
-                      ["print start_errors", "print read_errors cell_errors errors", "print energy_pj"], paced=True)
+                      ["print start_errors", "print read_errors cell_errors errors", "print held_runs", "print energy_pj"], paced=True)
     return {f"{bench}.sp": deck,
             f"include/{bench}_stimulus.inc": stimulus(bench, inputs),
             f"include/{bench}_pacing.inc": pacing(bench, [edge(index) for index, _, _, _ in accesses], end),
@@ -546,8 +553,24 @@ def every_file():
     return files
 
 
+# short pattern for a quick check outside CI
+SHORT_PATTERN = {"writes": 4, "holds": 3, "reads": 4}
+
+
 def main(argv):
-    """Write every deck and include file, or with --check only report the ones that differ."""
+    """Write every deck and include file, or with --check only report the ones that differ.
+
+    --short DIR writes the pattern with SHORT_PATTERN's counts into DIR instead,
+    beside a spice folder that the deck takes its macro from.
+    """
+    if "--short" in argv:
+        folder = Path(argv[argv.index("--short") + 1]).resolve()
+        for name, text in ({"include/macro_pins.inc": macro_pins()} | macro_pattern(**SHORT_PATTERN)).items():
+            path = folder / name
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+            print(f"wrote {path}")
+        return 0
     check = "--check" in argv
     stale = []
     for name, text in every_file().items():

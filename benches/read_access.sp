@@ -7,18 +7,8 @@
 .include include/read_access_stimulus.inc
 .include include/read_access_state.inc
 
-* solver
-* At KLU's default pivot threshold (1e-3), quiet nodes carried about 10 uV of
-* numerical noise, which stopped Newton and ended runs on 'timestep too small'.
-* A threshold of 0.01 removes the noise at no cost. The 10 uV node tolerance
-* saves a few percent of the iterations and moves no edge.
-* Trapezoidal integration rang from point to point on stiff quiet nodes once
-* the step grew after an access, and at 0.65 V the ringing ended the run the
-* same way. A little damping (xmu 0.45, where 0.5 is pure trapezoidal) stops it.
-.option klu pivrel=0.01 vntol=1e-5 xmu=0.45
-* Gmin stepping in steps of 3 rather than 10 takes 14% to 34% fewer
-* iterations to the operating point.
-.option gminfactor=3
+* solver settings, with the reason for each, shared with a user's testbench
+.include ../spice/ilistor_solver.inc
 
 * supplies
 * The pin drivers have their own supply, so the macro's energy is taken alone.

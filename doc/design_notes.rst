@@ -229,3 +229,46 @@ writing 1, about 50 mV below ground writing 0) in the steps before the stop.
 A 0.1 ns cap on pair_write's time step removed its stop, and also brought its
 write time within 15 ps of the tight reference, where the 1 ns cap was 90 ps
 off (runs/2026-12-23-pair-write-flip-level.md).
+
+Assist code taken by the access that sampled it
+-----------------------------------------------
+
+The assist flops clocked on CLKG, so the first edge after HOLD started a
+write while the assist lines still moved, and after power-up they held
+whatever the flops powered up in. With that control block, assist_hold at
+fs_hot found the lines at code 3 at the first edge
+(runs/2026-12-23-hold-assist-bench.md). The code is now held in a latch that
+is transparent while HOLD is high, so a new code has settled before HOLD
+falls, and power-up loads the pins' code. The VGND peak alone does not show
+the fault in that bench, because the old lines settled 1.6 ns after the edge,
+before the droop peaked, so assist_hold also checks the lines at the edge.
+
+Harmless access under HOLD
+--------------------------
+
+The pattern's pins held the last write, word 31 with its own data, through
+the three clock edges under HOLD, so an edge leaking through the clock gate
+would have left no error. The pins now present the complement of word 0, and
+macro_pattern counts RUN's rises during HOLD. With HOLD left low, the short
+pattern counted 8 read errors, 8 cell errors and 3 runs
+(runs/2026-12-23-hold-assist-pattern.md).
+
+Measures over a window past the run
+-----------------------------------
+
+In ngspice 45 a max or min measure whose window lies past the end of the
+transient returns 0 with no error, so a stray-pulse count could pass without
+the pulse it guards. Each count in control_path and wl_timing now also
+requires its line's own pulse in the other access, and each measure starts
+from a failing value, because a failed meas keeps its old value.
+
+Abutted slices shorted the select pairs
+---------------------------------------
+
+Every slice drew one select pair across its full width at the same height,
+so abutment joined SEL0 to SEL1 and the other select lines likewise, while
+SN and SO stopped short of the edge. Per-slice LVS could not see it. Both
+select pairs now cross every slice, the odd slice taps the tracks that the
+even one only crosses, and SN, SO and DIN reach the edge between the pair's
+columns. A cell of the two abutted columns is checked by DRC and by LVS
+against the macro's two-column netlist (runs/2026-12-23-slice-pair.md).

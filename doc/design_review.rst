@@ -166,3 +166,67 @@ its runs repeated. Each finding is covered as below.
        and ff_hot. It now ends on a branch of long stages.
      - The rows lat_width and lat_peak on pair_write at every corner with
        mismatch; wl_timing prints the width and peak.
+
+Review of the drawn slice and the corners
+-----------------------------------------
+
+The second landed macro was reviewed by reading its netlists, benches, layout
+script and records, with a clean-clone CI run, eight seeded access sequences
+and a solver study. Each finding is covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 42
+
+   * - No.
+     - Severity
+     - Failing case and fix
+     - Covered by
+   * - M1
+     - serious
+     - Abutted slices joined both columns' select lines and never joined SN
+       and SO. Both select pairs now cross every slice, the even slice taps
+       one pair and the odd slice the other, and SN and SO reach the edge
+       that a pair shares.
+     - LVS of the even slice, the odd slice and the two abutted slices
+       against column_pair in spice/ilistor.sp (signoff/slice.toml).
+       M1_RESULT
+   * - M2
+     - serious
+     - Half-selected cells on a written row see the whole transmission gate
+       against a floating bitline at the precharge level, and no 4-sigma
+       figure covered them.
+     - M2_RESULT
+   * - M3
+     - moderate
+     - The HOLD clock gate and the stray-pulse counters gated nothing, and
+       the edges under HOLD presented a write of data already stored.
+     - M3_RESULT
+   * - M4
+     - moderate
+     - A new ASSIST code reached the rails during the access that sampled
+       it. The code register is now transparent while HOLD is high, so a
+       code loaded under HOLD has settled before the first access.
+     - M4_RESULT
+   * - M5
+     - moderate
+     - A testbench written as a user would write it stopped at ff_hot and
+       1.32 V. The solver settings are now one include,
+       spice/ilistor_solver.inc, which every whole-macro deck takes, and the
+       README says how to simulate the macro with a 0.15 ns step cap.
+     - benches/user_testbench.sp through kit buffers on every pin: 0 errors
+       at ff_hot, 1.32 V and ss_cold, 0.75 V
+       (runs/2026-12-23-user-testbench.md), and the row
+       user_testbench_errors at ff_hot in CI.
+   * - M6
+     - moderate
+     - CI's wall time was set by the order of the rows.
+     - M6_RESULT
+   * - M7
+     - minor
+     - Wire estimates assumed a 3.5 um by 5 um cell. Every estimate now
+       follows the drawn pitch (cell 5.01 um tall, slice 6.86 um wide), and
+       pair_write's LAT drives its 8 latches.
+     - Comments beside each estimate in spice/ilistor.sp,
+       spice/row_decoder.sp, benches/make_pair.py and
+       benches/half_select.sp.

@@ -84,8 +84,8 @@ def test_cell_ic_sets_q_alone_and_refuses_other_states():
 def test_array_state_sets_every_cell_of_the_extracted_slices():
     lines = make_decks.array_state("xm", lambda column, row: int(column == 15 and row == 15))
     assert len(lines) == 256
-    assert lines[0] == ".ic v(xm.xcol0.xc0_q)=0"
-    assert lines[-1] == ".ic v(xm.xcol15.xc15_q)={vdd}"
+    assert lines[0] == ".ic v(xm.xpair0.xcol0.xc0_q)=0"
+    assert lines[-1] == ".ic v(xm.xpair7.xcol1.xc15_q)={vdd}"
     with pytest.raises(ValueError):
         make_decks.array_state("xm", lambda column, row: -1)
 
@@ -93,8 +93,8 @@ def test_array_state_sets_every_cell_of_the_extracted_slices():
 def test_state_checks_count_a_cell_on_the_wrong_side():
     lines = make_decks.state_checks("misses", "xm", lambda column, row: int(column == 3 and row == 5), 0)
     assert len(lines) == 256
-    assert "let misses = misses + (v(xm.xcol3.xc5_q)[0] lt half)" in lines
-    assert "let misses = misses + (v(xm.xcol3.xc4_q)[0] gt half)" in lines
+    assert "let misses = misses + (v(xm.xpair1.xcol1.xc5_q)[0] lt half)" in lines
+    assert "let misses = misses + (v(xm.xpair1.xcol1.xc4_q)[0] gt half)" in lines
     with pytest.raises(ValueError):
         make_decks.state_checks("misses", "xm", lambda column, row: 0.5, 0)
 
@@ -185,3 +185,33 @@ def test_pacing_opens_its_windows_after_each_edge_and_ends_flat():
 def test_pacing_refuses_overlapping_windows():
     with pytest.raises(ValueError):
         make_decks.pacing("bench", [10.0, 15.0], 100.0)
+
+
+def test_held_runs_counts_rises_inside_the_hold_only():
+    lines = make_decks.held_runs("xm", 1295.0, 1405.0)
+    assert lines[0] == "let run_high = v(xm.xpulse.run) gt half"
+    assert "let run_held = (time[1,last] gt 1295n) and (time[1,last] lt 1405n)" in lines
+    assert lines[-1] == "let held_runs = mean(run_rise*run_held)*last"
+
+
+def level_at(source, time):
+    """Level of a generated PWL source line at a time (ns), as its text."""
+    words = source[source.index("pwl(") + 4:-1].split()
+    points = [(float(words[index][:-1]), words[index + 1]) for index in range(0, len(words), 2)]
+    return [level for when, level in points if when <= time][-1]
+
+
+def test_pattern_presents_a_corrupting_write_under_hold():
+    files = make_decks.macro_pattern(writes=4, holds=3, reads=4)
+    sources = {line.split()[0]: line for line in files["include/macro_pattern_stimulus.inc"].split("\n") if line.startswith("v_")}
+    held_edges = [make_decks.edge(index) for index in (4, 5, 6)]
+    print(f"edges under HOLD at {held_edges} ns")
+    held = ~make_decks.word_data(0) & 0xFF
+    for time in held_edges:
+        assert level_at(sources["v_hold"], time) == "{vdd}"
+        assert level_at(sources["v_we"], time) == "{vdd}"
+        assert all(level_at(sources[f"v_a{bit}"], time) == "0" for bit in range(5))
+        assert [level_at(sources[f"v_d{bit}"], time) for bit in range(8)] == ["{vdd}" if (held >> bit) & 1 else "0" for bit in range(8)]
+    checks = files["include/macro_pattern_checks.inc"]
+    assert "let held_runs = mean(run_rise*run_held)*last" in checks
+    assert "print held_runs" in files["macro_pattern.sp"]

@@ -108,6 +108,29 @@ signoff/pending and runs `signoff run` on each configuration in signoff/
 `make crossings` runs each block's shortest bench at the crossings of the
 supply and temperature ranges, outside CI.
 
+## Simulating the macro
+
+Include spice/ilistor.sp for the macro and spice/ilistor_solver.inc for its
+solver settings, and put the kit's corner sections ahead of them. The include
+sets trapezoidal integration at reltol 1e-4, KLU at a pivot threshold of
+0.01 and gmin stepping in steps of 3, each with its reason beside it. While a
+cell, latch or flop regenerates, a Newton iterate can run away until the
+transistor model returns NaN, and the run stops on 'timestep too small'. The
+project's benches avoid this with a step pacer that holds the step near
+0.15 ns for 10 ns after each clock edge. In your own testbench, cap the whole
+transient at 0.15 ns instead:
+
+```
+tran 0.1n 170n 0 0.15n
+```
+
+Drive every input through a buffer with real edges, as benches/user_testbench.sp
+does. That template writes two words and reads them back through kit buffers
+on every pin. It gave 0 errors at ff_hot and 1.32 V in 130 s of analysis
+and at ss_cold and 0.75 V, with the schematic slice
+(runs/2026-12-23-user-testbench.md), and CI runs it at ff_hot
+(user_testbench_errors).
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -118,24 +141,35 @@ supply and temperature ranges, outside CI.
 | WE | in | High for a write, low for a read. |
 | Q[7:0] | out | Read data, valid before the next rising edge and held until the next read. |
 | HOLD | in | Standby. The clock is gated, the bitlines stay precharged and VDD may go to 0.6 V. |
-| ASSIST[1:0] | in | Write-assist strength, 0 mildest and 3 deepest droop. The default is 1. |
+| ASSIST[1:0] | in | Write-assist strength, 0 mildest and 3 deepest droop. The default is 1. Loaded while HOLD is high and held while HOLD is low. |
 | TEST | in | Selects the test-side inputs TA, TD and TWE in place of A, D and WE. |
 | TA[4:0], TD[7:0], TWE | in | Test-side inputs, pins until the March C- engine drives them. |
 | VDD, VSS | supply | 0.75 V to 1.32 V for access, 0.6 V in standby. |
 
-A, D, WE and ASSIST are sampled at the rising edge of CLK, and a read sampled at
-edge n has valid Q before edge n+1. HOLD reaches the clock through a latch that
-is transparent while CLK is low. Raise HOLD in the low phase after the last
+A, D and WE are sampled at the rising edge of CLK, and a read sampled at edge n
+has valid Q before edge n+1. HOLD reaches the clock through a latch that is
+transparent while CLK is low. Raise HOLD in the low phase after the last
 access, change VDD or ASSIST only while HOLD is high, and lower HOLD in a low
 phase once VDD has settled. At power-up, hold CLK low and HOLD high.
+
+ASSIST is held in a latch that is transparent while HOLD is high, so a new
+code reaches the column rails before the first access after HOLD. Keep
+ASSIST steady from 5 ns before HOLD falls until HOLD rises again. The code
+lines settle within 3.4 ns at ss_cold and 0.75 V
+(runs/2026-12-23-hold-assist-control.md, schematic). At power-up the latch
+is open, so the code is the pins' code, which power_up checks at every
+corner.
 
 ## Design
 
 The array has 16 rows and 16 columns, and a 2:1 column mux gives 32 words of
 8 bits. Each column is one slice, which holds its 16 cells, the header and
 footer of its cell rails, the bitline precharge, a two-transistor write driver,
-one leg of the column mux and one half of the pair's sensing inverter. Two
-abutted slices join at SN and SO, so every slice is identical.
+one leg of the column mux and one half of the pair's sensing inverter. The
+two slices of a pair (column_pair in spice/ilistor.sp) share DIN, SN and SO,
+so the pair's sensing inverter is the two halves in parallel. Both pairs of
+select lines cross every slice, and the even and odd slices differ only in
+which pair they tap.
 
 ### Cell
 
@@ -191,9 +225,17 @@ clock gate. The read latches are transparent while LAT is high.
 
 The column slice is drawn by layout/slice.py from the kit's PCells and
 simulated after extraction (capacitance only) in every macro bench. It is
-6.86 um by 118.8 um, with 16 cells of 5.01 um in one orientation, dummy poly at
-both ends of the array, and the periphery below it. WL, WLB and the lines that
-cross the column run its full width, so slices abut side by side.
+6.86 um by 120.52 um, with 16 cells of 5.01 um in one orientation, dummy poly
+at both ends of the array, and the periphery below it. WL, WLB, PREB, the
+assist lines and both select pairs run its full width, so slices abut side by
+side. The script draws an even slice (cell slice) and an odd slice
+(slice_odd), whose select taps are exchanged, and SN, SO and DIN reach the
+edge between them. signoff/slice.toml checks DRC and LVS of both slices and of
+the two abutted (column_pair, 13.72 um by 120.52 um) against the macro's
+two-column netlist, and simulates the write of each extracted slice
+(runs/2026-12-23-slice-pair.md). The odd slice differs from the even one only
+in its select taps and the edge that SN, SO and DIN reach, so the macro
+simulates the extracted even slice in every column.
 
 ![Column slice](doc/slice_layout.png)
 
