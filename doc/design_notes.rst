@@ -272,3 +272,14 @@ select pairs now cross every slice, the odd slice taps the tracks that the
 even one only crosses, and SN, SO and DIN reach the edge between the pair's
 columns. A cell of the two abutted columns is checked by DRC and by LVS
 against the macro's two-column netlist (runs/2026-12-23-slice-pair.md).
+
+Operating point of pair_write with its latches
+----------------------------------------------
+
+Once LAT drove the row's 8 read latches, pair_write lost its operating point
+in ss_cold sample 18. Dynamic gmin, true gmin and source stepping all
+failed, and the transient fallback dropped the cells' start states (57 start
+errors). The latches' keeper loops had no defined state at the operating
+point. Each latch output now has a start state (.ic at 0), and the sample
+converges with every start state kept
+(runs/2026-12-23-half-select-dynamic.md).

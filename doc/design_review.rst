@@ -190,24 +190,41 @@ and a solver study. Each finding is covered as below.
        that a pair shares.
      - LVS of the even slice, the odd slice and the two abutted slices
        against column_pair in spice/ilistor.sp (signoff/slice.toml).
-       M1_RESULT
+       DRC 0 and LVS match for all three cells, and slice_write on both
+       extracted slices (runs/2026-12-23-slice-pair.md).
    * - M2
      - serious
      - Half-selected cells on a written row see the whole transmission gate
        against a floating bitline at the precharge level, and no 4-sigma
        figure covered them.
-     - M2_RESULT
+     - pair_write prints half_select_q_margin_mv, each half-selected cell's
+       own flip level less its own peak Q during the write, and the rows
+       half_select_margin_mean and half_select_margin_spread with the goal
+       half_select_margin_4sigma_mv hold mean minus 4 sigma at 25 mV or
+       more at every corner. The static read SNM with WL and WLB on misses
+       25 mV at sf (runs/2026-12-23-half-select-static.md), but it holds the
+       bitline at VDD, which a half-selected column never does, so the
+       dynamic figure is the one held (runs/2026-12-23-half-select-dynamic.md).
    * - M3
      - moderate
      - The HOLD clock gate and the stray-pulse counters gated nothing, and
        the edges under HOLD presented a write of data already stored.
-     - M3_RESULT
+     - The rows held_edges, wsel_glitch and assist_latch (control_path) and
+       stray_pulses and wrong_rows (wl_timing) at every corner, each count
+       also failing on a missing pulse. During HOLD the pattern presents a
+       write of complemented data to word 0, and the row held_runs counts
+       RUN's rises while HOLD is high; with HOLD left low, the short pattern
+       counted 8 read errors and 3 runs (runs/2026-12-23-hold-assist-pattern.md).
    * - M4
      - moderate
      - A new ASSIST code reached the rails during the access that sampled
        it. The code register is now transparent while HOLD is high, so a
        code loaded under HOLD has settled before the first access.
-     - M4_RESULT
+     - assist_hold changes the code across a HOLD and writes 1: the rows
+       assist_hold_errors (the assist lines at the new code at the first
+       edge, the write and its neighbours) and assist_hold_excess (VGND peak
+       against the static code, at most 0.5 mV). power_up checks that the
+       code after power-up is the pins' code (runs/2026-12-23-hold-assist-bench.md).
    * - M5
      - moderate
      - A testbench written as a user would write it stopped at ff_hot and
@@ -221,7 +238,10 @@ and a solver study. Each finding is covered as below.
    * - M6
      - moderate
      - CI's wall time was set by the order of the rows.
-     - M6_RESULT
+     - The lock lists the co-simulation, the pattern rows and the model
+       first, and the project's longest own rows (random_sequence) come first
+       among its own. CI's wall and CPU time are recorded in
+       runs/2026-12-23-ci-issue13.md; ci_budget stays on signoff/pending.
    * - M7
      - minor
      - Wire estimates assumed a 3.5 um by 5 um cell. Every estimate now
