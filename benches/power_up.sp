@@ -7,8 +7,9 @@
 * all of them resolve together near the end of the ramp. At ss_cold the
 * Newton iterations there never met the 1 uV node tolerance and the run
 * stopped on 'timestep too small', so the tolerance is 10 uV. Gear integration
-* stopped there even so, and trapezoidal does not.
-.option klu method=trap vntol=1e-5
+* stopped there even so, and trapezoidal does not. The macro's solver include
+* sets that tolerance with the rest of its settings.
+.include ../spice/ilistor_solver.inc
 
 * supplies
 * The pin drivers ramp with the macro, so that no pin rises above its supply.
@@ -90,7 +91,8 @@ xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
 .save v(xm.wl8) v(xm.wl9) v(xm.wl10) v(xm.wl11) v(xm.wl12) v(xm.wl13) v(xm.wl14) v(xm.wl15)
 .save v(xm.xpulse.run) v(xm.preb)
 .save v(xm.as0) v(xm.as1) v(xm.asb0) v(xm.asb1)
-.tran 1n {t_end}
+* A step of at most 0.15 ns while the cells resolve, as for any whole-macro run
+.tran 1n {t_end} 0 0.15n
 
 * word lines over the whole run
 .meas tran wl0_max max v(xm.wl0)

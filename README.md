@@ -40,29 +40,34 @@ only) and the other blocks as schematics. snm_read and snm_hold use the cell
 and the column rails as schematics; bitline_current and pair_write use the
 extracted slice. Mismatch rows use 30 fixed-seed samples at each corner, at 0
 and 85 C where the row asks for both. Open rows and unbuilt parts are listed
-in signoff/pending. The clean-clone CI runs of commits b3527f2 and 510d1fb
-(runs/2026-12-23-ci-final.md) gave SIGNOFF OPEN for the macro and SIGNOFF
-PASS for the drawn slice, in 280 and 262 CPU-minutes, over the 150
-CPU-minutes that CI is allowed (runs/2026-12-23-ci-budget.md).
+in signoff/pending. The clean-clone CI run of commit 5ab440e
+(runs/2026-12-23-ci-issue13.md) gave SIGNOFF PASS for the drawn slices and
+SIGNOFF FAIL for the macro on two items that the next commit mends (power_up
+at ss_cold and the unit of assist_hold_excess), in 61 minutes and 390
+CPU-minutes on 8 cores. CI was not run again on the final commit.
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|
-| Whole-macro pattern, tt and every corner | 0 errors | 0 at tt, ss_cold, sf_cold, fs_hot (0.75 V) and ff_hot (1.32 V) | met | runs/2026-12-23-ci-final.md, runs/2026-12-23-pattern-stop.md |
-| Read access, clock to latched data, 0.75 V (extracted slice) | at most 20 ns | 11.48 ns (ss_cold) | met | runs/2026-12-23-ci-final.md |
-| Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.39 ns (ss_cold: 4.42 ns mean, 0.242 ns sigma) | met | runs/2026-12-23-ci-final.md |
-| Unaccessed cells flipped by a write | 0 | 0 in all 150 samples | met | runs/2026-12-23-ci-final.md |
-| Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 439 mean (ff_hot, 85 C), 0.099 spread (fs_hot, 0 C) | met | runs/2026-12-23-ci-final.md |
-| Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 199 mV mean, 0.042 spread (fs_hot) | met (schematic) | runs/2026-12-23-ci-final.md |
-| Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 210 mV mean, 0.026 spread (ff_hot, fs_hot) | met (schematic) | runs/2026-12-23-ci-final.md |
-| Standby current, 0.6 V, ff_hot, HOLD | at most 2 uA | 1.286 uA (array all 0), without the March C- engine | met | runs/2026-12-23-ci-final.md |
-| Energy per access, 64 accesses, tt | at most 1 pJ | 0.703 pJ | met | runs/2026-12-23-ci-final.md |
-| Pattern at 0.65 V, tt (stretch) | 0 errors | 0 (0.528 pJ an access) | met | runs/2026-12-23-ci-final.md |
-| Drawn slice: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match, 4.58 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-22-slice.md |
-| Neighbour flip margin, mean minus 4 sigma (project rows) | above 0, aimed at 30 mV | 71.3 mV (fs_hot: 110.3 mV mean, 0.088 spread) | met | runs/2026-12-23-ci-final.md |
-| Read slack, mean minus 4 sigma (project rows) | above 0 | 0.32 ns (sf_cold: 1.45 ns mean, 0.194 spread) | met | runs/2026-12-23-ci-final.md |
-| Latch pulse width and peak, every sample (project rows) | at least 1.0 ns, 90 % of VDD | 3.21 ns, 101 % (ff_hot) | met | runs/2026-12-23-ci-final.md |
-| Half-selected columns on a write (project row) | 0 errors | 0 at every corner | met | runs/2026-12-23-ci-final.md |
-| Power-up, seeded random sequence (project rows) | 0 errors | 0 at every corner; 0 at tt and ss_cold | met | runs/2026-12-23-ci-final.md |
+| Whole-macro pattern, tt and every corner | 0 errors | 0 at tt, ss_cold, sf_cold, fs_hot (0.75 V) and ff_hot (1.32 V) | met | runs/2026-12-23-ci-issue13.md |
+| Read access, clock to latched data, 0.75 V (extracted slice) | at most 20 ns | 11.42 ns (ss_cold) | met | runs/2026-12-23-ci-issue13.md |
+| Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.48 ns (ss_cold: 4.56 ns mean, 0.231 ns sigma) | met | runs/2026-12-23-ci-issue13.md |
+| Unaccessed cells flipped by a write | 0 | 0 in all 150 samples | met | runs/2026-12-23-ci-issue13.md |
+| Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 268.6 | met | runs/2026-12-23-ci-issue13.md |
+| Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 165.8 mV | met (schematic) | runs/2026-12-23-ci-issue13.md |
+| Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 188.1 mV | met (schematic) | runs/2026-12-23-ci-issue13.md |
+| Standby current, 0.6 V, ff_hot, HOLD | at most 2 uA | 1.287 uA (array all 0), without the March C- engine | met | runs/2026-12-23-ci-issue13.md |
+| Energy per access, 64 accesses, tt | at most 1 pJ | 0.751 pJ | met | runs/2026-12-23-ci-issue13.md |
+| Pattern at 0.65 V, tt (stretch) | 0 errors | 0 (0.564 pJ an access) | met | runs/2026-12-23-ci-issue13.md |
+| Drawn slices and pair: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match for the even and odd slices and the pair, 4.62 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-23-slice-pair.md, runs/2026-12-23-ci-issue13.md |
+| Neighbour flip margin, mean minus 4 sigma (project rows) | above 0, aimed at 30 mV | 81.1 mV | met | runs/2026-12-23-ci-issue13.md |
+| Half-selected flip margin, mean minus 4 sigma (project rows) | at least 25 mV | 290.6 mV (317.7 mV mean at fs_hot) | met | runs/2026-12-23-ci-issue13.md |
+| Read slack, mean minus 4 sigma (project rows) | above 0 | 0.50 ns | met | runs/2026-12-23-ci-issue13.md |
+| Latch pulse width and peak, every sample (project rows) | at least 1.0 ns, 90 % of VDD | 3.21 ns, 100.9 % (ff_hot) | met | runs/2026-12-23-ci-issue13.md |
+| Half-selected columns on a write (project row) | 0 errors | 0 at every corner | met | runs/2026-12-23-ci-issue13.md |
+| HOLD gate, select glitches, stray pulses, assist latch, RUN under HOLD (project rows) | 0 | 0 at every corner | met | runs/2026-12-23-ci-issue13.md |
+| Assist code changed across HOLD, first write of 1 (project rows) | 0 errors, VGND peak within 0.5 mV of the static code | 0 errors; 0.0009 mV | errors met; peak met by `signoff sim` after CI (tt, fs_hot) | runs/2026-12-23-ci-issue13.md, runs/2026-12-23-hold-assist-bench.md |
+| Power-up, seeded random sequence (project rows) | 0 errors | random sequence 0 at tt and ss_cold; power-up 0 at four corners, no value at ss_cold in CI (mended after CI, see the run) | open | runs/2026-12-23-ci-issue13.md |
+| Testbench template at ff_hot (project row) | 0 errors | 0 | met | runs/2026-12-23-ci-issue13.md |
 | Model agreement, 2 kb yield (stretch), March C- rows | | the model and the engine are not built | pending | |
 
 Every bench's settings were checked against a tight reference run of the
