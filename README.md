@@ -66,7 +66,7 @@ CPU-minutes on 8 cores. CI was not run again on the final commit.
 | Half-selected columns on a write (project row) | 0 errors | 0 at every corner | met | runs/2026-12-23-ci-issue13.md |
 | HOLD gate, select glitches, stray pulses, assist latch, RUN under HOLD (project rows) | 0 | 0 at every corner | met | runs/2026-12-23-ci-issue13.md |
 | Assist code changed across HOLD, first write of 1 (project rows) | 0 errors, VGND peak within 0.5 mV of the static code | 0 errors; 0.0009 mV | errors met; peak met by `signoff sim` after CI (tt, fs_hot) | runs/2026-12-23-ci-issue13.md, runs/2026-12-23-hold-assist-bench.md |
-| Power-up, seeded random sequence (project rows) | 0 errors | random sequence 0 at tt and ss_cold; power-up 0 at four corners, no value at ss_cold in CI (mended after CI, see the run) | open | runs/2026-12-23-ci-issue13.md |
+| Power-up, seeded random sequence (project rows) | 0 errors | random sequence 0 at tt and ss_cold; power-up 0 at four corners in CI, and 0 at ss_cold and ff_hot with the mended deck by `signoff sim` | met by single runs, not through CI on the final commit | runs/2026-12-23-ci-issue13.md |
 | Testbench template at ff_hot (project row) | 0 errors | 0 | met | runs/2026-12-23-ci-issue13.md |
 | Model agreement, 2 kb yield (stretch), March C- rows | | the model and the engine are not built | pending | |
 

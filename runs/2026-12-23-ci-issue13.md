@@ -64,3 +64,16 @@ ratio goal 268.6; read SNM goal 165.8 mV; hold SNM goal 188.1 mV; standby
 0.498 ns; write slack goal 2.145 ns; LAT 3.214 ns and 100.9 % at their least;
 every count of control_path, wl_timing, assist_hold, half_select,
 random_sequence, user_testbench and the start states 0.
+
+## After CI, single benches on the final decks
+
+`signoff sim signoff/ilistor.toml BENCH --corner CORNER -j 1` with the
+extracted slice, one at a time:
+
+| Bench | Corner | Figure | Analysis time |
+|---|---|---|---|
+| power_up | ss_cold | power_up_errors 0 | 182.75 s |
+| power_up | ff_hot | power_up_errors 0 | 169.8 s |
+| assist_hold | tt | assist_hold_errors 0, assist_excess_mv 7.4e-06 | not read |
+
+power_up at tt, sf_cold and fs_hot was not rerun with the new solver lines.
