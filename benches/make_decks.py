@@ -58,7 +58,7 @@ RUN = "xpulse.run"
 
 # KLU keeps the cost of each point down. In the mismatch benches it once failed
 # the operating point with initial conditions at the cold corners. With the
-# pivot threshold of 0.01 in the solver include, pair_write ran 150 samples without a failure.
+# pivot threshold of 0.01, pair_write ran 150 samples without a failure.
 SOLVER = [
     "* solver settings, with the reason for each, shared with a user's testbench",
     ".include ../spice/ilistor_solver.inc",
