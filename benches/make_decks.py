@@ -454,8 +454,10 @@ def standby():
 
 # Random access sequence
 
-SEQUENCE_SEED = 20261222
-SEQUENCE_LENGTH = 24
+# Two sequences of 12 from their own seeds stand in for one of 24, so that
+# neither run sets CI's wall time after the locked rows.
+SEQUENCES = {"random_sequence": 20261222, "random_sequence_b": 20261223}
+SEQUENCE_LENGTH = 12
 
 
 def model(start, accesses):
@@ -511,9 +513,8 @@ def draw_sequence(seed, count=SEQUENCE_LENGTH):
             return start, accesses
 
 
-def random_sequence():
-    bench = "random_sequence"
-    start, accesses = draw_sequence(SEQUENCE_SEED)
+def random_sequence(bench, seed):
+    start, accesses = draw_sequence(seed)
     reads, final = model(start, accesses)
     count = len(accesses)
     end = edge(count)
@@ -535,21 +536,23 @@ def random_sequence():
     checks += state_checks("cell_errors", "xm", contents_state(final), "last")
     checks += ["let random_errors = start_errors + read_errors + cell_errors"]
 
-    deck = macro_deck(f"* ilistor random access sequence: {count} reads and writes from seed {SEQUENCE_SEED}",
+    deck = macro_deck(f"* ilistor random access sequence: {count} reads and writes from seed {seed}",
                       ["* The array starts from random contents of the same seed."], bench, "{vdd}",
                       ["vdd"] + [f"q{bit}" for bit in range(8)], [f"tran 0.5n {end:g}n 0 {MAX_STEP}"],
                       ["print start_errors", "print read_errors cell_errors random_errors"], paced=True)
     return {f"{bench}.sp": deck,
             f"include/{bench}_stimulus.inc": "\n".join([generated(f"Stimulus of {bench}"), "", *listing, "", *drive(inputs)]) + "\n",
             f"include/{bench}_pacing.inc": pacing(bench, [edge(index) for index in range(count)], end),
-            f"include/{bench}_state.inc": state_file(bench, f"random contents from seed {SEQUENCE_SEED}", [("xm", contents_state(start))]),
+            f"include/{bench}_state.inc": state_file(bench, f"random contents from seed {seed}", [("xm", contents_state(start))]),
             f"include/{bench}_checks.inc": "\n".join(checks) + "\n"}
 
 
 def every_file():
     files = {"include/macro_pins.inc": macro_pins()}
-    for writer in (macro_pattern, read_access, standby, random_sequence):
+    for writer in (macro_pattern, read_access, standby):
         files |= writer()
+    for bench, seed in SEQUENCES.items():
+        files |= random_sequence(bench, seed)
     return files
 
 

@@ -1,4 +1,4 @@
-* ilistor random access sequence: 24 reads and writes from seed 20261222
+* ilistor random access sequence: 12 reads and writes from seed 20261222
 * Written by benches/make_decks.py; edit that script, not this deck.
 * The array starts from random contents of the same seed.
 
@@ -25,7 +25,7 @@ xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
 .control
 * The state file saves RUN and the cells.
 save vdd q0 q1 q2 q3 q4 q5 q6 q7
-tran 0.5n 970n 0 2n
+tran 0.5n 490n 0 2n
 .include include/random_sequence_checks.inc
 print start_errors
 print read_errors cell_errors random_errors

@@ -162,12 +162,13 @@ def test_missing_cases_names_what_a_sequence_leaves_out():
     assert make_decks.missing_cases(start, full) == []
 
 
-def test_random_sequence_is_fixed_by_its_seed_and_holds_every_case():
-    start, accesses = make_decks.draw_sequence(make_decks.SEQUENCE_SEED)
-    assert (start, accesses) == make_decks.draw_sequence(make_decks.SEQUENCE_SEED)
-    assert len(accesses) == 24
-    assert make_decks.missing_cases(start, accesses) == []
-    print(f"{sum(kind == 'write' for kind, _, _ in accesses)} writes and {sum(kind == 'read' for kind, _, _ in accesses)} reads")
+def test_random_sequences_are_fixed_by_their_seeds_and_hold_every_case():
+    for bench, seed in make_decks.SEQUENCES.items():
+        start, accesses = make_decks.draw_sequence(seed)
+        assert (start, accesses) == make_decks.draw_sequence(seed)
+        assert len(accesses) == 12
+        assert make_decks.missing_cases(start, accesses) == []
+        print(f"{bench}: {sum(kind == 'write' for kind, _, _ in accesses)} writes and {sum(kind == 'read' for kind, _, _ in accesses)} reads")
 
 
 def test_pacing_opens_its_windows_after_each_edge_and_ends_flat():

@@ -1,0 +1,34 @@
+* ilistor random access sequence: 12 reads and writes from seed 20261223
+* Written by benches/make_decks.py; edit that script, not this deck.
+* The array starts from random contents of the same seed.
+
+.include ../spice/ilistor.sp
+.include include/macro_pins.inc
+.include include/random_sequence_b_stimulus.inc
+.include include/random_sequence_b_state.inc
+.include include/random_sequence_b_pacing.inc
+
+* solver settings, with the reason for each, shared with a user's testbench
+.include ../spice/ilistor_solver.inc
+
+* supplies
+* The pin drivers have their own supply, so the macro's energy is taken alone.
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* macro
+xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
++ q0 q1 q2 q3 q4 q5 q6 q7 hold assist0 assist1
++ test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo
++ vdd 0 ilistor
+
+.control
+* The state file saves RUN and the cells.
+save vdd q0 q1 q2 q3 q4 q5 q6 q7
+tran 0.5n 490n 0 2n
+.include include/random_sequence_b_checks.inc
+print start_errors
+print read_errors cell_errors random_errors
+rusage time
+.endc
+.end
