@@ -78,3 +78,15 @@ crossings: decks $(GDS)
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed at$$failed"; exit 1; fi; \
 	echo "crossings: no run failed"
+
+.PHONY: model model_slopes
+
+# the model bench at one corner: make model CORNER=sf_cold
+model: $(GDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/sim/model
+
+# The other corners take their supply and temperature slopes from tt, and
+# benches share no results, so the tt fit is committed as model/tt_slopes.json.
+model_slopes: $(GDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sim/model_slopes
+	cp build/sim/model_slopes/spec/model/tt/tt_slopes.json model/tt_slopes.json

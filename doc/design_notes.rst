@@ -283,3 +283,34 @@ errors). The latches' keeper loops had no defined state at the operating
 point. Each latch output now has a start state (.ic at 0), and the sample
 converges with every start state kept
 (runs/2026-12-23-half-select-dynamic.md).
+
+Power-up stopped at ss_cold
+---------------------------
+
+In the clean-clone CI of 5ab440e, power_up stopped on 'timestep too small'
+at ss_cold, 188.4 ns into its supply ramp, in the bench's clock buffer. The
+bench kept its own solver line without the pivot threshold, the damping or a
+step cap. It now takes spice/ilistor_solver.inc and a 0.15 ns step cap, and
+ran to the end at ss_cold and ff_hot (runs/2026-12-23-ci-issue13.md).
+
+Model read window at LAT's rise
+-------------------------------
+
+The first model timed a read against WL rise to LAT rise. At tt its minimum
+supply came out at 575 mV, 75 mV above the transistor sweep, because at
+0.50 V the sense output crossed after LAT rose and the latch still took the
+right data. The latch is transparent while LAT is high, so the read window
+now ends at LAT's fall, and the model's minimum supply is 523 mV against the
+sweep's 500 mV (runs/2026-12-23-model-bench.md).
+
+Half-width pull-down not caught by the model's row
+--------------------------------------------------
+
+The planted fault fault_pulldown draws I1's pull-down at half width. Run
+through model/margins.py and model/timing.py on the patched, extracted slice
+at tt, it lowered the half-selected margin from 331.2 mV to 272.8 mV (sigma
+8.0 to 14.0 mV), the read current by about a fifth, and moved the model's
+minimum supply from 523 to 532 mV, but every mechanism stayed at least
+17.8 sigma from failure at 0.75 V (worst: the neighbour flip, 4.9e-71). The
+project's row at 3.2e-5 therefore holds with the fault, and the fault stays
+on signoff/pending as not caught (runs/2026-12-23-fault-pulldown.md).

@@ -65,7 +65,11 @@ one was made.
    * - R9
      - moderate
      - The model had no fit away from tt and 27 C.
-     - Not built yet; listed with the model in signoff/pending.
+     - The model bench runs at every corner. At tt it fits 50 samples at
+       0.6, 0.75 and 0.9 V at 27 C and at 0.75 V at 0 and 85 C; elsewhere 50
+       samples at 0.75 V and the corner's temperature, with tt's slopes from
+       model/tt_slopes.json. yield_2kb_0v70 prints at every corner
+       (runs/2026-12-23-model-bench.md).
    * - R10
      - moderate
      - Mean minus 4 sigma of the smaller SNM lobe is a 3.2-sigma point.
@@ -75,7 +79,12 @@ one was made.
      - moderate
      - The model would time failures against the clock instead of the
        self-timed windows.
-     - Not built yet; listed with the model in signoff/pending.
+     - The model times a write against the word-line width and a read
+       against WL rise to LAT fall, both from transients of the pulse
+       generator at the same supply and corner, and adds the neighbour flip
+       and the half-selected flip as volt margins. The transistor sweep of
+       model_agreement runs the column pair from the same pulse generator
+       (runs/2026-12-23-model-bench.md).
    * - C1
      - serious
      - No row checked that a 4-sigma write finishes inside the word-line

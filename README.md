@@ -40,11 +40,9 @@ only) and the other blocks as schematics. snm_read and snm_hold use the cell
 and the column rails as schematics; bitline_current and pair_write use the
 extracted slice. Mismatch rows use 30 fixed-seed samples at each corner, at 0
 and 85 C where the row asks for both. Open rows and unbuilt parts are listed
-in signoff/pending. The clean-clone CI run of commit 5ab440e
-(runs/2026-12-23-ci-issue13.md) gave SIGNOFF PASS for the drawn slices and
-SIGNOFF FAIL for the macro on two items that the next commit mends (power_up
-at ss_cold and the unit of assist_hold_excess), in 61 minutes and 390
-CPU-minutes on 8 cores. CI was not run again on the final commit.
+in signoff/pending. The model's figures come from the model bench, which fits
+the behavioural model inside its own run from the extracted column at the
+same corner (see Model below).
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|
@@ -68,7 +66,10 @@ CPU-minutes on 8 cores. CI was not run again on the final commit.
 | Assist code changed across HOLD, first write of 1 (project rows) | 0 errors, VGND peak within 0.5 mV of the static code | 0 errors; 0.0009 mV | errors met; peak met by `signoff sim` after CI (tt, fs_hot) | runs/2026-12-23-ci-issue13.md, runs/2026-12-23-hold-assist-bench.md |
 | Power-up, seeded random sequence (project rows) | 0 errors | random sequence 0 at tt and ss_cold; power-up 0 at four corners in CI, and 0 at ss_cold and ff_hot with the mended deck by `signoff sim` | met by single runs, not through CI on the final commit | runs/2026-12-23-ci-issue13.md |
 | Testbench template at ff_hot (project row) | 0 errors | 0 | met | runs/2026-12-23-ci-issue13.md |
-| Model agreement, 2 kb yield (stretch), March C- rows | | the model and the engine are not built | pending | |
+| Model minimum supply against a 10 mV transistor sweep, tt, 27 C, no mismatch (model) | at most 30 mV apart | 23.0 mV (model 523.0 mV, sweep 500.0 mV) | met | runs/2026-12-23-model-bench.md |
+| Model yield of a 2 kb instance at 0.7 V, every corner (model, stretch) | at least 99.9 % | 100.0000 % | met | runs/2026-12-23-model-bench.md |
+| Model per-bit failure probability at 0.75 V, worst mechanism, tt (model, project row) | at most 3.2e-5 | 1.9e-127 (neighbour flip); 1.2e-20 at ff_hot, the worst corner | met | runs/2026-12-23-model-bench.md |
+| March C- rows | | the engine is not built | pending | |
 
 Every bench's settings were checked against a tight reference run of the
 same deck (Gear integration, reltol 1e-5, a 10 ps step cap). pair_write's
@@ -104,6 +105,8 @@ Run the project's tests (the deck writers and the noise-margin extractor):
 make test
 ```
 
+`make model CORNER=sf_cold` runs the model bench at one corner (about 8 CPU
+minutes at tt and 2 elsewhere, runs/2026-12-23-model-bench.md).
 `make sim BENCH=pair_write CORNER=ss_cold` runs any one bench at one corner,
 `make layout` draws the column slice into build/gds/slice.gds, and
 `make signoff` runs every check of the macro as CI does. CI (`.ci/run`)
@@ -135,6 +138,53 @@ on every pin. It gave 0 errors at ff_hot and 1.32 V in 130 s of analysis
 and at ss_cold and 0.75 V, with the schematic slice
 (runs/2026-12-23-user-testbench.md), and CI runs it at ff_hot
 (user_testbench_errors).
+
+## Model
+
+model/ilistor.py gives, for a supply, a temperature and a process corner, the
+per-bit probability of five failures: a write that does not finish within
+the word-line pulse, a read whose bitline has not crossed the sense level
+when the latch closes, a cell that loses its data at the 0.6 V retention
+supply, a neighbour of a written cell that flips on the drooping rail, and a
+half-selected cell on the written row that flips. Each is a margin with a
+Gaussian spread, so its probability is Phi(-mu/sigma). A 2 kb instance fails
+if any of its 2,048 bits does, and the model prints its yield and its minimum
+functional supply at each corner.
+
+| Failure | Margin | Window or level |
+|---|---|---|
+| Write of 1, write of 0 | word-line width less the write time, seconds | WL rise to WL fall |
+| Read of 0 | latch close less the sense time, seconds | WL rise to LAT fall |
+| Hold | stable to unstable point of the held cell in Q, at 0.6 V, volts | |
+| Neighbour flip | a neighbour's unstable point less its stable point, with the written cell at its trip point, volts | |
+| Half-selected flip | unstable less stable point of a cell holding 0 with both gate devices on and its bitline at the precharge level, volts | |
+
+The volt margins' mu and sigma are straight lines in supply and
+temperature. The times follow the alpha-power law t = k V / (V - Vt)^alpha,
+and each sample's time is the nominal time scaled by the ratio of its
+static drive to the nominal one (the static write overdrive, or the read
+current). The model bench (model/bench.py) fits all of this inside one
+signoff run at each corner from the extracted slice: 50 fixed-seed mismatch
+samples of DC margins (model/margins.py) and a few nominal transients of two
+column pairs driven by the pulse generator (model/timing.py). At tt it fits
+the samples at 0.6, 0.75 and 0.9 V at 27 C and at 0.75 V at 0 and 85 C, and
+sweeps the column pair's supply in 10 mV steps near its edge. The other
+corners fit 50 samples at 0.75 V and their own temperature and take the
+supply and temperature slopes from model/tt_slopes.json, which
+`make model_slopes` writes from the bench at tt. To run the model on a
+bench's files yourself:
+
+```
+python3 model/ilistor.py --corner ss_cold --temp 0 --margins margins.csv --timing timing.csv --slopes model/tt_slopes.json
+```
+
+Note that the margins are static. The half-selected figure holds the bitline
+at the precharge level for the whole word line, where the circuit's floating
+bitline discharges, so it is pessimistic, while the write-time spread from the
+static overdrive is about 2.3 times smaller than pair_write's transient
+spread at ss_cold (runs/2026-12-23-model-bench.md). Every mechanism is at
+least 9 sigma from failure at 0.75 V, so the probabilities print far below
+the 4-sigma tail, and some as 0, which is an underflow.
 
 ## Pins
 
@@ -251,6 +301,7 @@ simulates the extracted even slice in every column.
 | spice/ | one block a file: bitcell, slice (with column_rails), row_decoder, pulse_gen, control, latch, and the top level ilistor |
 | benches/ | ngspice decks; the whole-macro decks and their include files are written by benches/make_decks.py, and pair_write by benches/make_pair.py |
 | layout/ | the slice's layout script and the script that draws its picture |
+| model/ | the behavioural model, the model bench and its DC margin and transient parts, and the tt slopes that the bench writes |
 | scripts/ | the noise-margin extractor run after the SNM decks, and run_cpu.py, which tables the analysis time of a sign-off folder's runs |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review table, the design notes and the crossing runs |
