@@ -249,8 +249,11 @@ and a solver study. Each finding is covered as below.
      - CI's wall time was set by the order of the rows.
      - The lock lists the co-simulation, the pattern rows and the model
        first, and the project's longest own rows (random_sequence) come first
-       among its own. CI's wall and CPU time are recorded in
-       runs/2026-12-23-ci-issue13.md; ci_budget stays on signoff/pending.
+       among its own. The random sequence now runs as two sequences of 12
+       accesses, so neither sets the wall time after the locked rows. CI's
+       wall and CPU time are recorded in runs/2026-12-23-ci-issue13.md (61
+       minutes) and runs/2026-12-23-ci-issue14.md (44 minutes, 310
+       CPU-minutes); ci_budget stays on signoff/pending.
    * - M7
      - minor
      - Wire estimates assumed a 3.5 um by 5 um cell. Every estimate now

@@ -40,35 +40,39 @@ only) and the other blocks as schematics. snm_read and snm_hold use the cell
 and the column rails as schematics; bitline_current and pair_write use the
 extracted slice. Mismatch rows use 30 fixed-seed samples at each corner, at 0
 and 85 C where the row asks for both. Open rows and unbuilt parts are listed
-in signoff/pending. The model's figures come from the model bench, which fits
-the behavioural model inside its own run from the extracted column at the
-same corner (see Model below).
+in signoff/pending. The clean-clone CI run of commit a0a2a3a
+(runs/2026-12-23-ci-issue14.md) gave SIGNOFF OPEN for the macro, with every
+open item on the pending list, and SIGNOFF PASS for the drawn slices, in 44
+minutes and 310 CPU-minutes on 8 cores. The model's figures come from the
+model bench, which fits the behavioural model inside its own run from the
+extracted column at the same corner (see Model below).
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|
-| Whole-macro pattern, tt and every corner | 0 errors | 0 at tt, ss_cold, sf_cold, fs_hot (0.75 V) and ff_hot (1.32 V) | met | runs/2026-12-23-ci-issue13.md |
-| Read access, clock to latched data, 0.75 V (extracted slice) | at most 20 ns | 11.42 ns (ss_cold) | met | runs/2026-12-23-ci-issue13.md |
-| Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.48 ns (ss_cold: 4.56 ns mean, 0.231 ns sigma) | met | runs/2026-12-23-ci-issue13.md |
-| Unaccessed cells flipped by a write | 0 | 0 in all 150 samples | met | runs/2026-12-23-ci-issue13.md |
-| Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 268.6 | met | runs/2026-12-23-ci-issue13.md |
-| Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 165.8 mV | met (schematic) | runs/2026-12-23-ci-issue13.md |
-| Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 188.1 mV | met (schematic) | runs/2026-12-23-ci-issue13.md |
-| Standby current, 0.6 V, ff_hot, HOLD | at most 2 uA | 1.287 uA (array all 0), without the March C- engine | met | runs/2026-12-23-ci-issue13.md |
-| Energy per access, 64 accesses, tt | at most 1 pJ | 0.751 pJ | met | runs/2026-12-23-ci-issue13.md |
-| Pattern at 0.65 V, tt (stretch) | 0 errors | 0 (0.564 pJ an access) | met | runs/2026-12-23-ci-issue13.md |
-| Drawn slices and pair: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match for the even and odd slices and the pair, 4.62 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-23-slice-pair.md, runs/2026-12-23-ci-issue13.md |
-| Neighbour flip margin, mean minus 4 sigma (project rows) | above 0, aimed at 30 mV | 81.1 mV | met | runs/2026-12-23-ci-issue13.md |
-| Half-selected flip margin, mean minus 4 sigma (project rows) | at least 25 mV | 290.6 mV (317.7 mV mean at fs_hot) | met | runs/2026-12-23-ci-issue13.md |
-| Read slack, mean minus 4 sigma (project rows) | above 0 | 0.50 ns | met | runs/2026-12-23-ci-issue13.md |
-| Latch pulse width and peak, every sample (project rows) | at least 1.0 ns, 90 % of VDD | 3.21 ns, 100.9 % (ff_hot) | met | runs/2026-12-23-ci-issue13.md |
-| Half-selected columns on a write (project row) | 0 errors | 0 at every corner | met | runs/2026-12-23-ci-issue13.md |
-| HOLD gate, select glitches, stray pulses, assist latch, RUN under HOLD (project rows) | 0 | 0 at every corner | met | runs/2026-12-23-ci-issue13.md |
-| Assist code changed across HOLD, first write of 1 (project rows) | 0 errors, VGND peak within 0.5 mV of the static code | 0 errors; 0.0009 mV | errors met; peak met by `signoff sim` after CI (tt, fs_hot) | runs/2026-12-23-ci-issue13.md, runs/2026-12-23-hold-assist-bench.md |
-| Power-up, seeded random sequence (project rows) | 0 errors | random sequence 0 at tt and ss_cold; power-up 0 at four corners in CI, and 0 at ss_cold and ff_hot with the mended deck by `signoff sim` | met by single runs, not through CI on the final commit | runs/2026-12-23-ci-issue13.md |
-| Testbench template at ff_hot (project row) | 0 errors | 0 | met | runs/2026-12-23-ci-issue13.md |
-| Model minimum supply against a 10 mV transistor sweep, tt, 27 C, no mismatch (model) | at most 30 mV apart | 23.0 mV (model 523.0 mV, sweep 500.0 mV) | met | runs/2026-12-23-model-bench.md |
-| Model yield of a 2 kb instance at 0.7 V, every corner (model, stretch) | at least 99.9 % | 100.0000 % | met | runs/2026-12-23-model-bench.md |
-| Model per-bit failure probability at 0.75 V, worst mechanism, tt (model, project row) | at most 3.2e-5 | 1.9e-127 (neighbour flip); 1.2e-20 at ff_hot, the worst corner | met | runs/2026-12-23-model-bench.md |
+| Whole-macro pattern, tt and every corner | 0 errors | 0 at tt, ss_cold, sf_cold, fs_hot (0.75 V) and ff_hot (1.32 V) | met | runs/2026-12-23-ci-issue14.md |
+| Read access, clock to latched data, 0.75 V (extracted slice) | at most 20 ns | 11.42 ns (ss_cold) | met | runs/2026-12-23-ci-issue14.md |
+| Write time, mean plus 4 sigma, 0.75 V | at most 10 ns | 5.48 ns (ss_cold: 4.56 ns mean, 0.231 ns sigma) | met | runs/2026-12-23-ci-issue14.md |
+| Unaccessed cells flipped by a write | 0 | 0 in all 150 samples | met | runs/2026-12-23-ci-issue14.md |
+| Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 268.6 | met | runs/2026-12-23-ci-issue14.md |
+| Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 165.8 mV | met (schematic) | runs/2026-12-23-ci-issue14.md |
+| Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 188.1 mV | met (schematic) | runs/2026-12-23-ci-issue14.md |
+| Standby current, 0.6 V, ff_hot, HOLD | at most 2 uA | 1.287 uA (array all 0), without the March C- engine | met | runs/2026-12-23-ci-issue14.md |
+| Energy per access, 64 accesses, tt | at most 1 pJ | 0.751 pJ | met | runs/2026-12-23-ci-issue14.md |
+| Pattern at 0.65 V, tt (stretch) | 0 errors | 0 (0.564 pJ an access) | met | runs/2026-12-23-ci-issue14.md |
+| Drawn slices and pair: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match for the even and odd slices and the pair, 4.62 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-23-slice-pair.md, runs/2026-12-23-ci-issue14.md |
+| Neighbour flip margin, mean minus 4 sigma (project rows) | above 0, aimed at 30 mV | 81.1 mV | met | runs/2026-12-23-ci-issue14.md |
+| Half-selected flip margin, mean minus 4 sigma (project rows) | at least 25 mV | 290.6 mV (317.7 mV mean at fs_hot) | met | runs/2026-12-23-ci-issue14.md |
+| Read slack, mean minus 4 sigma (project rows) | above 0 | 0.50 ns | met | runs/2026-12-23-ci-issue14.md |
+| Latch pulse width and peak, every sample (project rows) | at least 1.0 ns, 90 % of VDD | 3.21 ns, 100.9 % (ff_hot) | met | runs/2026-12-23-ci-issue14.md |
+| Half-selected columns on a write (project row) | 0 errors | 0 at every corner | met | runs/2026-12-23-ci-issue14.md |
+| HOLD gate, select glitches, stray pulses, assist latch, RUN under HOLD (project rows) | 0 | 0 at every corner | met | runs/2026-12-23-ci-issue14.md |
+| Assist code changed across HOLD, first write of 1 (project rows) | 0 errors, VGND peak within 0.5 mV of the static code | 0 errors; 0.0009 mV (ss_cold) | met | runs/2026-12-23-ci-issue14.md |
+| Power-up, two seeded random sequences of 12 accesses (project rows) | 0 errors | 0 at every corner (power-up), 0 at tt and ss_cold (both sequences) | met | runs/2026-12-23-ci-issue14.md |
+| Testbench template at ff_hot (project row) | 0 errors | 0 | met | runs/2026-12-23-ci-issue14.md |
+| Model minimum supply against a 10 mV transistor sweep, tt, 27 C, no mismatch (model) | at most 30 mV apart | 23.0 mV (model 523.0 mV, sweep 500.0 mV) | met | runs/2026-12-23-ci-issue14.md |
+| Model yield of a 2 kb instance at 0.7 V, every corner (model, stretch) | at least 99.9 % | 100.0000 % | met | runs/2026-12-23-ci-issue14.md |
+| Model per-bit failure probability at 0.75 V, worst mechanism, tt (model, project row) | at most 3.2e-5 | 1.9e-127 (neighbour flip); 1.2e-20 at ff_hot, the worst corner | met | runs/2026-12-23-ci-issue14.md |
+| Planted fault fault_pulldown (I1's pull-down at half width) against the model's row | the row fails | not caught: 4.9e-71 at 0.75 V; minimum supply 532 mV (model) and 530 mV (sweep) | pending | runs/2026-12-23-ci-issue14.md, runs/2026-12-23-fault-pulldown.md |
 | March C- rows | | the engine is not built | pending | |
 
 Every bench's settings were checked against a tight reference run of the
