@@ -13,23 +13,18 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "model" / "ilistor.py"
 CASES = ROOT / "tests" / "cases" / "model"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 sys.path.insert(0, str(ROOT / "model"))
 
 import ilistor  # noqa: E402
+import printed  # noqa: E402
 
 
 def run(*arguments):
     print(f"running ilistor.py {' '.join(str(argument) for argument in arguments)}")
     result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return result, printed.figures(result.stdout)
 
 
 def run_tt(folder, *extra):

@@ -1,7 +1,6 @@
 # Noise margin extractor tests
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -9,10 +8,11 @@ from pathlib import Path
 
 import pytest
 
+import printed
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "snm.py"
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def run(folder):
@@ -20,12 +20,7 @@ def run(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return result, printed.figures(result.stdout)
 
 
 def copy_case(name, destination):
