@@ -1,5 +1,6 @@
 """ngspice runs of the model bench"""
 
+import functools
 import os
 import re
 import subprocess
@@ -61,6 +62,8 @@ def read_header(path):
     return text
 
 
+# Every sample asks the same few libraries, so each is read once.
+@functools.lru_cache(maxsize=None)
 def has_section(library, section):
     try:
         text = Path(library).read_text()
