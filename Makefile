@@ -90,3 +90,21 @@ model: $(GDS)
 model_slopes: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sim/model_slopes
 	cp build/sim/model_slopes/spec/model/tt/tt_slopes.json model/tt_slopes.json
+
+.PHONY: cosim_vvp bist_flow bist_netlist
+
+# engine for the co-simulation deck
+cosim_vvp: build/bist/cosim_top.vvp
+
+build/bist/cosim_top.vvp: bist/cosim_top.sv rtl/march_bist.sv
+	@mkdir -p build/bist
+	iverilog -g2012 -s cosim_top -o $@ bist/cosim_top.sv rtl/march_bist.sv
+
+# engine through the stock flow, about 2 CPU-minutes
+bist_flow:
+	python3 flow/bench.py
+
+# gate netlist from a fresh flow run, for the standby bench and signoff's comparison
+bist_netlist: bist_flow
+	cp build/bist/march_bist.sp spice/march_bist.sp
+	cp build/bist/march_bist.v flow/march_bist.v

@@ -121,7 +121,7 @@ def macro_pins():
              "* input drivers, kit buffers on the sources' nets pin_in"]
     for pin in PINS_IN:
         lines.append(f"xb_{pin.lower()} {pin.lower()} {pin.lower()}_in vdrv 0 sg13g2_buf_1")
-    lines += ["", "* test side held off until the March C- engine drives it", "xtie_lo test_lo vdrv 0 sg13g2_tielo"]
+    lines += ["", "* test side as the engine drives it in reset, every line low", "xtie_lo test_lo vdrv 0 sg13g2_tielo"]
     lines += ["", "* outputs, a kit buffer and 10 fF of wire each"]
     for bit in range(8):
         lines.append(f"xl_q{bit} q{bit}_load q{bit} vdrv 0 sg13g2_buf_1")
@@ -133,7 +133,7 @@ def macro_instance():
     """The macro xm on the pins of macro_pins, as continued deck lines."""
     inputs = " ".join(pin.lower() for pin in ["CLK"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(8)] + ["WE"])
     outputs = " ".join(f"q{bit}" for bit in range(8))
-    return [f"xm {inputs}", f"+ {outputs} hold assist0 assist1", "+ " + " ".join(["test_lo"] * len(TEST_SIDE)), "+ vdd 0 ilistor"]
+    return [f"xm {inputs}", f"+ {outputs} hold assist0 assist1", "+ " + " ".join(["test_lo"] * len(TEST_SIDE)), "+ vdd 0 ilistor_core"]
 
 
 def cell_node(instance, column, row, node):
@@ -403,7 +403,7 @@ def standby():
     """Two macros in standby at the deck's supply, one holding all 0s and one all 1s."""
     bench = "standby"
     end = 200
-    macros = [(f"xm{index}", lambda column, row, index=index: index) for index in (0, 1)]
+    macros = [(f"xm{index}.xcore", lambda column, row, index=index: index) for index in (0, 1)]
     lows = " ".join(["low"] * 15)
     lines = [
         "* ilistor standby: macro current with HOLD asserted, array all 0 and all 1",
@@ -419,7 +419,7 @@ def standby():
         "vdd1 vdd1 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
         "",
-        "* pins: clock low, HOLD high, every other input low",
+        "* pins: clock low, HOLD high, TEST low to hold the engine in reset, every other input low",
         "xtie_hi hold vdrv 0 sg13g2_tiehi",
         "xtie_lo low vdrv 0 sg13g2_tielo",
         "",
@@ -427,7 +427,8 @@ def standby():
     ]
     for index in (0, 1):
         outputs = " ".join(f"q{index}_{bit}" for bit in range(8))
-        lines += [f"xm{index} {lows}", f"+ {outputs} hold low low", f"+ {lows} vdd{index} 0 ilistor"]
+        flags = " ".join(f"{name}{index}" for name in ("done", "fail", "fail_addr0_", "fail_addr1_", "fail_addr2_", "fail_addr3_", "fail_addr4_"))
+        lines += [f"xm{index} {lows}", f"+ {outputs} hold low low low", f"+ {flags} vdd{index} 0 ilistor"]
     lines += ["", ".control", "* The state file saves RUN and the cells.", "save vdd0#branch vdd1#branch vdrv",
               f"tran 1n {end}n", f".include include/{bench}_checks.inc", "print start_errors", "print current0 current1 istandby_ua changed",
               "rusage time", ".endc", ".end"]

@@ -85,7 +85,7 @@ v_assist1 assist1_in 0 0
 xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
 + q0 q1 q2 q3 q4 q5 q6 q7 hold assist0 assist1
 + test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo
-+ vdd 0 ilistor
++ vdd 0 ilistor_core
 
 .save v(xm.wl0) v(xm.wl1) v(xm.wl2) v(xm.wl3) v(xm.wl4) v(xm.wl5) v(xm.wl6) v(xm.wl7)
 .save v(xm.wl8) v(xm.wl9) v(xm.wl10) v(xm.wl11) v(xm.wl12) v(xm.wl13) v(xm.wl14) v(xm.wl15)

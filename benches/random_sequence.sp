@@ -20,7 +20,7 @@ vdrv vdrv 0 {vdd}
 xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
 + q0 q1 q2 q3 q4 q5 q6 q7 hold assist0 assist1
 + test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo
-+ vdd 0 ilistor
++ vdd 0 ilistor_core
 
 .control
 * The state file saves RUN and the cells.

@@ -12,17 +12,17 @@ vdd0 vdd0 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* pins: clock low, HOLD high, every other input low
+* pins: clock low, HOLD high, TEST low to hold the engine in reset, every other input low
 xtie_hi hold vdrv 0 sg13g2_tiehi
 xtie_lo low vdrv 0 sg13g2_tielo
 
 * macros
 xm0 low low low low low low low low low low low low low low low
-+ q0_0 q0_1 q0_2 q0_3 q0_4 q0_5 q0_6 q0_7 hold low low
-+ low low low low low low low low low low low low low low low vdd0 0 ilistor
++ q0_0 q0_1 q0_2 q0_3 q0_4 q0_5 q0_6 q0_7 hold low low low
++ done0 fail0 fail_addr0_0 fail_addr1_0 fail_addr2_0 fail_addr3_0 fail_addr4_0 vdd0 0 ilistor
 xm1 low low low low low low low low low low low low low low low
-+ q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 q1_6 q1_7 hold low low
-+ low low low low low low low low low low low low low low low vdd1 0 ilistor
++ q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 q1_6 q1_7 hold low low low
++ done1 fail1 fail_addr0_1 fail_addr1_1 fail_addr2_1 fail_addr3_1 fail_addr4_1 vdd1 0 ilistor
 
 .control
 * The state file saves RUN and the cells.

@@ -53,6 +53,8 @@ xbd4 d4 d4_in vdd 0 sg13g2_buf_1
 xbd5 d5 d5_in vdd 0 sg13g2_buf_1
 xbd6 d6 d6_in vdd 0 sg13g2_buf_1
 xbd7 d7 d7_in vdd 0 sg13g2_buf_1
+
+* TEST low holds the built-in test in reset
 xtie test_lo vdd 0 sg13g2_tielo
 
 * outputs, a kit buffer each
@@ -68,7 +70,7 @@ xlq7 q7_load q7 vdd 0 sg13g2_buf_1
 * macro
 xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
 + q0 q1 q2 q3 q4 q5 q6 q7 hold assist0 assist1
-+ test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo test_lo
++ test_lo done fail fail_addr0 fail_addr1 fail_addr2 fail_addr3 fail_addr4
 + vdd 0 ilistor
 
 .control

@@ -314,3 +314,34 @@ minimum supply from 523 to 532 mV, but every mechanism stayed at least
 17.8 sigma from failure at 0.75 V (worst: the neighbour flip, 4.9e-71). The
 project's row at 3.2e-5 therefore holds with the fault, and the fault stays
 on signoff/pending as not caught (runs/2026-12-23-fault-pulldown.md).
+
+Co-simulation clock period
+--------------------------
+
+The engine's co-simulation was first paced at a 20 ns clock, the shortest
+that a 50% clock would allow if the pulse generator's windows alone set it.
+At tt and 0.75 V the pulse generator returns the precharge 10.9 ns after CLKG
+rises (wl_timing), so the clock's fall at 10 ns cut that return short. At
+24 ns every edge of the second access fell where it does at 40 ns. The deck
+runs at 26 ns, which leaves about 2 ns on the high phase. The runs at 20
+and 24 ns were made while the deck was written and were not recorded under
+runs/, so their figures stand only in the writer's comment.
+
+Co-simulation checks read an unsaved vector
+-------------------------------------------
+
+The first short co-simulation run voided with 586 ngspice errors, because
+its checks take half the supply from the vector vdd, which the deck's save
+line left out. vdd is now saved, and the short run printed failures = 0
+(runs/2026-12-24-march-engine.md).
+
+Engine leakage in standby
+-------------------------
+
+With the engine's 155 gates in the standby bench, the macro draws 1.969 uA
+at ff_hot and 0.6 V, 0.683 uA more than without them, and 31 nA under the
+limit. The flow keeps the ports unbuffered (DONT_BUFFER_PORTS), which
+avoided about 30 more leaking buffers. The rest of the engine's leakage is
+its 27 flops and the clock tree, which stay powered under HOLD. A header
+switch on the engine's supply, off under HOLD, would remove it and is the
+fix if the margin is needed.

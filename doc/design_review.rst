@@ -24,9 +24,14 @@ one was made.
        4 sigma above zero at every corner.
    * - R2
      - serious
-     - The test engine would compare read data one edge early.
-     - Not built yet. The rule (compare at edge n+2, FAIL_ADDR = 31 case) is
-       listed with the March C- engine in signoff/pending.
+     - The test engine would compare read data one edge early. The engine
+       carries expected data, address and a valid bit through two stages and
+       compares at edge n+2, and DONE rises with the last compare.
+     - bist_bench (cocotb against a model with the macro's read latency,
+       with a case that only the last r0 of word 31 sees, FAIL_ADDR = 31,
+       and one that an early compare would pass); cosim_march reads 0xFF
+       through the pins before TEST rises and then runs the engine on the
+       transistor macro (runs/2026-12-24-march-engine.md).
    * - R3
      - serious
      - CI would pass its run and total time.
@@ -159,7 +164,9 @@ its runs repeated. Each finding is covered as below.
      - serious
      - Standby left no room for the test engine. I2's NMOS is short and I1's
        pull-up long, since a longer NMOS leaks more on this kit.
-     - standby_current, 1.28 uA at ff_hot (runs/2026-12-22-cell-resize.md).
+     - standby_current with the engine's 155 gates in place, HOLD high and
+       TEST low: 1.969 uA at ff_hot and 0.6 V, of which about 0.68 uA is
+       the engine (runs/2026-12-24-march-engine.md).
    * - L5
      - serious
      - CI took 283 CPU-minutes. Every bench now runs trapezoidal

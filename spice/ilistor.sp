@@ -12,8 +12,8 @@ XCOL1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PREB WSEL1 WSEL1B WSEL0 WSEL0B DIN SEL1 SEL1B SEL0 SEL0B ASSIST0 ASSIST1 ASSISTB0 ASSISTB1 SN SO VDD VSS slice
 .ends column_pair
 
-* The test-side inputs TA, TD and TWE are pins until the March C- engine drives them.
-.subckt ilistor CLK A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 WE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 HOLD ASSIST0 ASSIST1 TEST TA0 TA1 TA2 TA3 TA4 TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 TWE VDD VSS
+* array, periphery and control, with the test side that the engine drives
+.subckt ilistor_core CLK A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 WE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 HOLD ASSIST0 ASSIST1 TEST TA0 TA1 TA2 TA3 TA4 TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 TWE VDD VSS
 
 * control and timing
 XCTRL CLK HOLD TEST A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 WE ASSIST0 ASSIST1 TA0 TA1 TA2 TA3 TA4 TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 TWE WCOL CLKG
@@ -93,4 +93,10 @@ XCDIN4 DIN4 VSS cparasitic c=12.0f
 XCDIN5 DIN5 VSS cparasitic c=14.7f
 XCDIN6 DIN6 VSS cparasitic c=17.5f
 XCDIN7 DIN7 VSS cparasitic c=20.2f
+.ends ilistor_core
+
+* macro with its March C- engine
+.subckt ilistor CLK A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 WE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 HOLD ASSIST0 ASSIST1 TEST DONE FAIL FAIL_ADDR0 FAIL_ADDR1 FAIL_ADDR2 FAIL_ADDR3 FAIL_ADDR4 VDD VSS
+XCORE CLK A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 WE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 HOLD ASSIST0 ASSIST1 TEST TA0 TA1 TA2 TA3 TA4 TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 TWE VDD VSS ilistor_core
+XBIST CLK TEST Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TA0 TA1 TA2 TA3 TA4 TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 TWE DONE FAIL FAIL_ADDR0 FAIL_ADDR1 FAIL_ADDR2 FAIL_ADDR3 FAIL_ADDR4 VDD VSS march_bist
 .ends ilistor

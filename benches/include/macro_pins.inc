@@ -20,7 +20,7 @@ xb_hold hold hold_in vdrv 0 sg13g2_buf_1
 xb_assist0 assist0 assist0_in vdrv 0 sg13g2_buf_1
 xb_assist1 assist1 assist1_in vdrv 0 sg13g2_buf_1
 
-* test side held off until the March C- engine drives it
+* test side as the engine drives it in reset, every line low
 xtie_lo test_lo vdrv 0 sg13g2_tielo
 
 * outputs, a kit buffer and 10 fF of wire each

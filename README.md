@@ -8,26 +8,26 @@ feedback: during a write only the written column's storage inverter is weakened,
 by letting one of its rails droop. Every circuit is SPICE on sg13_lv devices.
 
 ```
-   A[4:0] D[7:0] WE HOLD ASSIST[1:0]
-        |
-   +----v---------------------------+
-   | control: input flops, test     |
-   | mux, clock gate for HOLD       |
-   +--+-----------+-----------+-----+
- CLK->|           |           |
-   +--v-------+ +-v---------+ |
-   | pulse_gen| | row_dec   | |
-   | PRE WLEN | | 16x WL/WLB| |
-   | WCOL LAT | +-----+-----+ |
-   +----+-----+       |       |
-        |      +------v-------v---------+
-        +----->| 16 x slice (column):   |
-               | 16 cells, gating,      |
-               | precharge, write drv,  |
-               | mux leg, sense half    |
-               +-----------+------------+
-                           | 8 x SO
-                     +-----v------+
+   A[4:0] D[7:0] WE HOLD ASSIST[1:0]      TEST
+        |                                   |
+   +----v---------------------------+  +----v---------+
+   | control: input flops, test     |<-| march_bist:  |--> DONE, FAIL,
+   | mux, clock gate for HOLD       |  | March C-     |    FAIL_ADDR[4:0]
+   +--+-----------+-----------+-----+  +----^---------+
+ CLK->|           |           |             |
+   +--v-------+ +-v---------+ |             |
+   | pulse_gen| | row_dec   | |             |
+   | PRE WLEN | | 16x WL/WLB| |             |
+   | WCOL LAT | +-----+-----+ |             |
+   +----+-----+       |       |             |
+        |      +------v-------v---------+   |
+        +----->| 16 x slice (column):   |   |
+               | 16 cells, gating,      |   |
+               | precharge, write drv,  |   |
+               | mux leg, sense half    |   |
+               +-----------+------------+   |
+                           | 8 x SO         |
+                     +-----v------+         |
                      | 8 x latch  |--> Q[7:0]
                      +------------+
 ```
@@ -56,7 +56,7 @@ extracted column at the same corner (see Model below).
 | Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 268.6 | met | runs/2026-12-23-ci-issue14.md |
 | Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 165.8 mV | met (schematic) | runs/2026-12-23-ci-issue14.md |
 | Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 188.1 mV | met (schematic) | runs/2026-12-23-ci-issue14.md |
-| Standby current, 0.6 V, ff_hot, HOLD | at most 2 uA | 1.287 uA (array all 0), without the March C- engine | met | runs/2026-12-23-ci-issue14.md |
+| Standby current, 0.6 V, ff_hot, HOLD, TEST low | at most 2 uA | 1.969 uA (array all 0), with the March C- engine's gates; 1.286 uA before them | met | runs/2026-12-24-march-engine.md |
 | Energy per access, 64 accesses, tt | at most 1 pJ | 0.751 pJ | met | runs/2026-12-23-ci-issue14.md |
 | Pattern at 0.65 V, tt (stretch) | 0 errors | 0 (0.564 pJ an access) | met | runs/2026-12-23-ci-issue14.md |
 | Drawn slices and pair: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match for the even and odd slices and the pair, 4.62 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-23-slice-pair.md, runs/2026-12-23-ci-issue14.md |
@@ -73,7 +73,10 @@ extracted column at the same corner (see Model below).
 | Model yield of a 2 kb instance at 0.7 V, every corner (model, stretch) | at least 99.9 % | 100.0000 % | met | runs/2026-12-23-ci-issue14.md |
 | Model per-bit failure probability at 0.75 V, worst mechanism, tt (model, project row) | at most 3.2e-5 | 1.9e-127 (neighbour flip); 1.2e-20 at ff_hot, the worst corner | met | runs/2026-12-23-ci-issue14.md |
 | Planted fault fault_pulldown (I1's pull-down at half width) against the model's row | the row fails | not caught: 4.9e-71 at 0.75 V; minimum supply 532 mV (model) and 530 mV (sweep) | pending | runs/2026-12-23-ci-issue14.md, runs/2026-12-23-fault-pulldown.md |
-| March C- rows | | the engine is not built | pending | |
+| March C- engine against the behavioural model, full passes with injected faults (cocotb) | 0 failures | 0 of 30 cases | met | runs/2026-12-24-march-engine.md |
+| March C- engine reset test in Icarus | 0 unknown outputs | 0 | met | runs/2026-12-24-march-engine.md |
+| March C- engine through the stock flow, slow and fast Liberty corners, 5% derate, 9.541 ns | 0 route violations, setup and hold slack at least 0 | 0; 3.631 ns setup, 0.069 ns hold | met | runs/2026-12-24-march-engine.md |
+| March C- engine co-simulated with the transistor macro, first two elements, tt | 0 failures | 0 (32 reads of 0, 0xFF read through the pins before TEST rises) | met | runs/2026-12-24-march-engine.md |
 
 Every bench's settings were checked against a tight reference run of the
 same deck (Gear integration, reltol 1e-5, a 10 ps step cap). pair_write's
@@ -114,11 +117,15 @@ minutes at tt and 2 elsewhere, runs/2026-12-23-model-bench.md).
 `make sim BENCH=pair_write CORNER=ss_cold` runs any one bench at one corner,
 `make layout` draws the column slice into build/gds/slice.gds, and
 `make signoff` runs every check of the macro as CI does. CI (`.ci/run`)
-installs the Python packages, runs `make test` and `make layout`, prints
-signoff/pending and runs `signoff run` on each configuration in signoff/
+installs the Python packages, runs `make test`, `make layout` and
+`make cosim_vvp`, prints signoff/pending and runs `signoff run` on each configuration in signoff/
 (the macro, signoff/ilistor.toml, and the drawn slice, signoff/slice.toml).
 `make crossings` runs each block's shortest bench at the crossings of the
 supply and temperature ranges, outside CI.
+`make cosim_vvp` compiles the engine for the co-simulation deck (CI does
+this before `signoff run`), `make bist_flow` runs the engine through the
+stock flow (about 3 CPU-minutes) and `make bist_netlist` does the same and
+copies its gate netlist to flow/ and spice/.
 
 ## Simulating the macro
 
@@ -137,9 +144,11 @@ tran 0.1n 170n 0 0.15n
 ```
 
 Drive every input through a buffer with real edges, as benches/user_testbench.sp
-does. That template writes two words and reads them back through kit buffers
-on every pin. It gave 0 errors at ff_hot and 1.32 V in 130 s of analysis
-and at ss_cold and 0.75 V, with the schematic slice
+does, and tie TEST low unless you run the built-in test. That template
+writes two words and reads them back through kit buffers on every pin. It
+gave 0 errors at ff_hot and 1.32 V in 198 s of analysis with the engine in
+place (runs/2026-12-24-march-engine.md), and before the engine in 130 s at
+ff_hot and at ss_cold and 0.75 V, with the schematic slice
 (runs/2026-12-23-user-testbench.md), and CI runs it at ff_hot
 (user_testbench_errors).
 
@@ -201,8 +210,10 @@ the 4-sigma tail, and some as 0, which is an underflow.
 | Q[7:0] | out | Read data, valid before the next rising edge and held until the next read. |
 | HOLD | in | Standby. The clock is gated, the bitlines stay precharged and VDD may go to 0.6 V. |
 | ASSIST[1:0] | in | Write-assist strength, 0 mildest and 3 deepest droop. The default is 1. Loaded while HOLD is high and held while HOLD is low. |
-| TEST | in | Selects the test-side inputs TA, TD and TWE in place of A, D and WE. |
-| TA[4:0], TD[7:0], TWE | in | Test-side inputs, pins until the March C- engine drives them. |
+| TEST | in | High starts the March C- engine, which then drives the array in place of A, D and WE. Low holds the engine in reset. |
+| DONE | out | Rises once the March C- test has ended. Low while TEST is low. |
+| FAIL | out | High if any read of the test differed from the data written. Valid with DONE, low while TEST is low. |
+| FAIL_ADDR[4:0] | out | The first failing word. Valid with DONE when FAIL is high, low while TEST is low. |
 | VDD, VSS | supply | 0.75 V to 1.32 V for access, 0.6 V in standby. |
 
 A, D and WE are sampled at the rising edge of CLK, and a read sampled at edge n
@@ -218,6 +229,44 @@ lines settle within 3.4 ns at ss_cold and 0.75 V
 (runs/2026-12-23-hold-assist-control.md, schematic). At power-up the latch
 is open, so the code is the pins' code, which power_up checks at every
 corner.
+
+## Built-in test
+
+Raise TEST in a low phase of CLK with HOLD low and the supply at 0.75 V or
+more. The engine, rtl/march_bist.sv, starts at the first rising edge that
+sees TEST high and runs March C- over the 32 words twice, with the data
+background 0x00 and then 0xFF:
+
+| Element | Order | Operations |
+|---|---|---|
+| 1 | up | w0 |
+| 2 | up | r0, w1 |
+| 3 | up | r1, w0 |
+| 4 | down | r0, w1 |
+| 5 | down | r1, w0 |
+| 6 | up | r0 |
+
+One operation is presented after each rising edge, so the test takes 641
+clock periods from the edge that sees TEST high to DONE (25.6 us at the 40 ns
+period). The macro takes an operation at the next edge and its read data is
+valid before the edge after that, so the engine carries the expected data,
+the address and a valid bit through two stages and compares at that second
+edge. DONE rises with the last compare. FAIL rises at the first failing
+compare and stays high, and FAIL_ADDR holds that compare's word. Read FAIL
+and FAIL_ADDR once DONE is high. The test overwrites every word, and after
+DONE the engine keeps presenting reads of word 0 while TEST stays high, so
+lower TEST to hand the array back to A, D and WE. Lowering TEST resets the
+engine at once.
+
+The engine is synthesised and routed by the kit's stock OpenROAD flow
+(flow/bench.py) at a 9.541 ns period on the kit's 1.08 V slow Liberty
+corner. That is the 40 ns bench period divided by the delay ratio of a kit
+inverter chain between ss, 0 C, 0.75 V and ss, 125 C, 1.08 V (4.19,
+runs/2026-12-24-march-engine.md), because the kit has no Liberty below
+1.08 V. Its 155 cells are committed as flow/march_bist.v and, as kit
+subcircuits, spice/march_bist.sp, which the standby bench and the top level
+ilistor hold. Both are generated by scripts/bist_netlist.py through
+`make bist_netlist`, and signoff compares them with a fresh flow run.
 
 ## Design
 
@@ -302,11 +351,14 @@ simulates the extracted even slice in every column.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: bitcell, slice (with column_rails), row_decoder, pulse_gen, control, latch, and the top level ilistor |
-| benches/ | ngspice decks; the whole-macro decks and their include files are written by benches/make_decks.py, and pair_write by benches/make_pair.py |
+| spice/ | one block a file: bitcell, slice (with column_rails), row_decoder, pulse_gen, control, latch, the engine's gate netlist march_bist, and the top level ilistor (ilistor_core and the engine) |
+| rtl/ | the March C- engine in SystemVerilog |
+| bist/ | the engine's cocotb bench and the behavioural macro it runs against, its reset test, and the top that d_cosim compiles |
+| flow/ | the stock-flow configuration and constraints, the flow and clock-period bench, and the engine's gate netlist |
+| benches/ | ngspice decks; the whole-macro decks and their include files are written by benches/make_decks.py, pair_write by benches/make_pair.py and the co-simulation deck by benches/make_cosim.py |
 | layout/ | the slice's layout script and the script that draws its picture |
 | model/ | the behavioural model, the model bench and its DC margin and transient parts, and the tt slopes that the bench writes |
-| scripts/ | the noise-margin extractor run after the SNM decks, and run_cpu.py, which tables the analysis time of a sign-off folder's runs |
+| scripts/ | the noise-margin extractor run after the SNM decks, run_cpu.py, which tables the analysis time of a sign-off folder's runs, and bist_netlist.py, which turns the flow's gate netlist into kit subcircuits |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review table, the design notes and the crossing runs |
 | runs/ | records of the runs behind the figures |
