@@ -117,8 +117,8 @@ minutes at tt and 2 elsewhere, runs/2026-12-23-model-bench.md).
 `make sim BENCH=pair_write CORNER=ss_cold` runs any one bench at one corner,
 `make layout` draws the column slice into build/gds/slice.gds, and
 `make signoff` runs every check of the macro as CI does. CI (`.ci/run`)
-installs the Python packages, runs `make test`, `make layout` and
-`make cosim_vvp`, prints signoff/pending and runs `signoff run` on each configuration in signoff/
+installs the Python packages, runs `make test`, `make layout`,
+`make cosim_vvp` and `make bist_flow`, prints signoff/pending and runs `signoff run` on each configuration in signoff/
 (the macro, signoff/ilistor.toml, and the drawn slice, signoff/slice.toml).
 `make crossings` runs each block's shortest bench at the crossings of the
 supply and temperature ranges, outside CI.
