@@ -10,7 +10,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
-SOURCES = [HERE / "reset_tb.sv", ROOT / "rtl" / "march_bist.sv"]
+TESTBENCH = HERE / "reset_tb.sv"
+SOURCE = ROOT / "rtl" / "march_bist.sv"
 RESULT = re.compile(r"^RESULT checks (\d+) unknown (\d+)\s*$")
 
 
@@ -24,21 +25,43 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             stop(f"{tool} is not on PATH")
-    for source in SOURCES:
+    for source in (TESTBENCH, SOURCE):
         if not source.is_file():
             stop(f"missing {source}")
 
     signoff_dir = os.environ.get("SIGNOFF_DIR")
     folder = Path(signoff_dir) / "bist_reset" if signoff_dir else ROOT / "build" / "bist" / "reset"
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "reset_tb.vvp"
+
+    # The test runs on the RTL and on the kit cells that the macro holds.
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import bist_netlist
+    try:
+        designs = {"rtl": [SOURCE], "gates": [bist_netlist.signoff_gates(folder), *bist_netlist.kit_verilog()]}
+    except bist_netlist.NetlistError as error:
+        stop(str(error))
+    total = 0
+    for design, sources in designs.items():
+        unknown = run_test(design, [TESTBENCH, *sources], folder / f"reset_tb_{design}.vvp")
+        print(f"{design}_unknown_outputs = {unknown}", flush=True)
+        total += unknown
+    print(f"unknown_outputs = {total}", flush=True)
+
+
+def run_test(design, sources, image):
+    """Compile and run the reset test on one design, and return its count of unknown outputs."""
     if image.exists():
         image.unlink()
 
     # compile
-    print(f"compiling the reset test in {folder}", flush=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), *map(str, SOURCES)], capture_output=True, text=True)
-    sys.stdout.write(compiled.stdout + compiled.stderr)
+    print(f"compiling the reset test on the {design} into {image}", flush=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
+    # The kit's cell models carry specify paths that Icarus skips with a 'sorry'.
+    skipped = [line for line in (compiled.stdout + compiled.stderr).splitlines() if "sorry: ifnone" in line]
+    other = [line for line in (compiled.stdout + compiled.stderr).splitlines() if "sorry: ifnone" not in line]
+    if skipped:
+        print(f"iverilog skipped {len(skipped)} specify paths of the kit's cell models", flush=True)
+    sys.stdout.write("".join(line + "\n" for line in other))
     if compiled.returncode != 0 or not image.is_file():
         stop(f"iverilog failed with code {compiled.returncode}")
 
@@ -52,7 +75,7 @@ def main():
     checks, unknown = (int(value) for value in results[0].groups())
     if checks == 0:
         stop("the testbench made no check")
-    print(f"unknown_outputs = {unknown}", flush=True)
+    return unknown
 
 
 if __name__ == "__main__":

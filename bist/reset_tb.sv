@@ -37,14 +37,16 @@ module reset_tb;
 
   always #HALF_PERIOD clk = ~clk;
 
-  // random read data, a quarter of the bits unknown
-  function automatic logic [7:0] random_q();
+  // random read data, a quarter of the bits unknown while the engine is in reset
+  // Once the engine runs, an unknown Q bit reaches FAIL through the gates, as
+  // it should, and the RTL's compare hides it, so the data is known there.
+  function automatic logic [7:0] random_q(input logic unknown_allowed);
     logic [7:0] value;
     for (int bit_index = 0; bit_index < 8; bit_index++) begin
       case ($unsigned($random(seed)) % 4)
         0: value[bit_index] = 1'b0;
         1: value[bit_index] = 1'b1;
-        default: value[bit_index] = ($unsigned($random(seed)) % 2) ? 1'bx : 1'b0;
+        default: value[bit_index] = ($unsigned($random(seed)) % 2) ? (unknown_allowed ? 1'bx : 1'b1) : 1'b0;
       endcase
     end
     return value;
@@ -65,7 +67,7 @@ module reset_tb;
   always @(posedge clk) begin
     started = 1;
     #1 check(test ? "running" : "reset");
-    #1 q = random_q();
+    #1 q = random_q(!test);
   end
 
   always @(negedge clk) if (started) check(test ? "running" : "reset");
@@ -81,7 +83,7 @@ module reset_tb;
     cycles(RESET_CYCLES);
     $display("reset: %0d checks, %0d unknown outputs", checks, unknown);
 
-    // run a whole pass on random and unknown read data
+    // run a whole pass on random read data
     @(negedge clk) #(HALF_PERIOD / 4) test = 1'b1;
     cycles(PASS_CYCLES);
     $display("pass: %0d checks, %0d unknown outputs, done %b fail %b", checks, unknown, done, fail);

@@ -345,3 +345,27 @@ avoided about 30 more leaking buffers. The rest of the engine's leakage is
 its 27 flops and the clock tree, which stay powered under HOLD. A header
 switch on the engine's supply, off under HOLD, would remove it and is the
 fix if the margin is needed.
+
+Logic benches that read no netlist
+----------------------------------
+
+In the clean-clone CI of a5f6913, signoff voided bist_bench, bist_reset and
+bist_flow, because none of their commands read $SIGNOFF_NETLIST, the engine's
+gates as kit subcircuits (runs/2026-12-24-ci-issue15.md). The cocotb bench
+and the reset test now turn that netlist back into Verilog of kit cells and
+run on it as well as on the RTL, with the kit's cell models in Icarus, and
+each prints the sum of both. The flow bench builds its netlist from the RTL,
+so its three rows stand on signoff/pending with a 'tool:' reason, and
+`make bist_flow` in CI fails on a route violation or a negative slack.
+
+Unknown read data in the reset test
+-----------------------------------
+
+The reset test first fed unknown bits on Q while the engine ran. The RTL's
+compare treats an unknown bit as a match, so FAIL stayed known and the test
+passed. On the gates, the same bits reached FAIL and FAIL_ADDR, which then
+held X in 3,124 checks, as they should, because the compare cannot decide.
+Unknown bits now reach Q only while TEST is low and the engine is in reset,
+where they must not reach an output, and the data is random 0 and 1 while
+the engine runs. Both designs give 0 unknown outputs
+(runs/2026-12-24-march-engine.md).

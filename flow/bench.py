@@ -148,6 +148,7 @@ def main():
     print(f"route_violations = {int(violations)}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    missed = [name for name, bad in (("route violations", violations > 0), ("setup slack", setup < 0), ("hold slack", hold < 0)) if bad]
     print(f"flow_cells = {len(bist_netlist.read_verilog(final_verilog)[1])}")
 
     # views for the committed netlist's comparison
@@ -156,6 +157,11 @@ def main():
 
     cpu = os.times()
     print(f"bench: {time.time() - wall:.0f} s wall, {cpu.children_user + cpu.children_system:.0f} s CPU in tools")
+
+    # signoff cannot judge these figures (see signoff/pending), so the bench fails on a miss itself
+    if missed:
+        print(f"bench: the engine misses its flow rows: {', '.join(missed)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -69,3 +69,30 @@ def test_committed_netlist_reads():
     committed = (ROOT / "spice/march_bist.sp").read_text()
     fresh = bist_netlist.subcircuit(ROOT / "flow/march_bist.v", "flow/march_bist.v")
     assert "\n".join(fresh) + "\n" == committed
+
+
+def committed_with_kit():
+    return bist_netlist.kit_cells()[0].read_text() + "\n" + (ROOT / "spice/march_bist.sp").read_text()
+
+
+def test_gate_verilog_of_committed_netlist():
+    print("the committed SPICE netlist back to Verilog: every cell and assign, power pins dropped")
+    text = bist_netlist.gate_verilog(committed_with_kit())
+    spice_cells = sum(1 for line in (ROOT / "spice/march_bist.sp").read_text().splitlines() if line.startswith("x"))
+    assert sum(1 for line in text.splitlines() if line.strip().startswith("sg13g2_")) == spice_cells
+    assert "assign td[1] = td[0];" in text
+    assert ".VDD(" not in text and ".VSS(" not in text
+    assert "  input  [7:0] q," in text
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (".subckt march_bist CLK TEST", ".subckt march_bist TEST CLK", "has ports"),
+    ("VDD VSS sg13g2_inv_1", "VDD sg13g2_inv_1", "nodes"),
+    ("vassign0 TD1 TD0 0", "rassign0 TD1 TD0 1", "cannot read"),
+])
+def test_gate_verilog_bad(old, new, words):
+    print(f"an edit that must fail: {words}")
+    text = committed_with_kit()
+    assert old in text, f"{old!r} is not in the netlist"
+    with pytest.raises(bist_netlist.NetlistError, match=words):
+        bist_netlist.gate_verilog(text.replace(old, new, 1))

@@ -73,9 +73,9 @@ extracted column at the same corner (see Model below).
 | Model yield of a 2 kb instance at 0.7 V, every corner (model, stretch) | at least 99.9 % | 100.0000 % | met | runs/2026-12-23-ci-issue14.md |
 | Model per-bit failure probability at 0.75 V, worst mechanism, tt (model, project row) | at most 3.2e-5 | 1.9e-127 (neighbour flip); 1.2e-20 at ff_hot, the worst corner | met | runs/2026-12-23-ci-issue14.md |
 | Planted fault fault_pulldown (I1's pull-down at half width) against the model's row | the row fails | not caught: 4.9e-71 at 0.75 V; minimum supply 532 mV (model) and 530 mV (sweep) | pending | runs/2026-12-23-ci-issue14.md, runs/2026-12-23-fault-pulldown.md |
-| March C- engine against the behavioural model, full passes with injected faults (cocotb) | 0 failures | 0 of 30 cases | met | runs/2026-12-24-march-engine.md |
-| March C- engine reset test in Icarus | 0 unknown outputs | 0 | met | runs/2026-12-24-march-engine.md |
-| March C- engine through the stock flow, slow and fast Liberty corners, 5% derate, 9.541 ns | 0 route violations, setup and hold slack at least 0 | 0; 3.631 ns setup, 0.069 ns hold | met | runs/2026-12-24-march-engine.md |
+| March C- engine against the behavioural model, full passes with injected faults (cocotb), on the RTL and on the macro's gates | 0 failures | 0 of 30 cases on each | met | runs/2026-12-24-march-engine.md |
+| March C- engine reset test in Icarus, on the RTL and on the macro's gates | 0 unknown outputs | 0 on each | met | runs/2026-12-24-march-engine.md |
+| March C- engine through the stock flow, slow and fast Liberty corners, 5% derate, 9.541 ns | 0 route violations, setup and hold slack at least 0 | 0; 3.631 ns setup, 0.069 ns hold | pending: signoff voids the flow bench, which reads no SPICE netlist; `make bist_flow` in CI gates these figures instead | runs/2026-12-24-march-engine.md, runs/2026-12-24-ci-issue15.md |
 | March C- engine co-simulated with the transistor macro, first two elements, tt | 0 failures | 0 (32 reads of 0, 0xFF read through the pins before TEST rises) | met | runs/2026-12-24-march-engine.md |
 
 Every bench's settings were checked against a tight reference run of the

@@ -10,8 +10,16 @@ CI run that follows the commit repeats every row with the extracted slice.
 
 | Bench | Command | Figure | CPU |
 |---|---|---|---|
-| bist_bench | python3 bist/bench.py | failures = 0 (30 cocotb cases, each a full March C- pass of 640 operations against bist/macro_model.py) | 2.7 s |
-| bist_reset | python3 bist/reset.py | unknown_outputs = 0 | 0.2 s |
+| bist_bench | python3 bist/bench.py | failures = 0 (30 cocotb cases, each a full March C- pass of 640 operations against bist/macro_model.py); rtl_failures 0, gates_failures 0 | 9.0 s |
+| bist_reset | python3 bist/reset.py | unknown_outputs = 0; rtl_unknown_outputs 0, gates_unknown_outputs 0 | 0.3 s |
+
+Both benches run on the RTL and on the gates: the engine's subcircuit in
+$SIGNOFF_NETLIST (spice/march_bist.sp when run by hand) turned back into
+Verilog of kit cells by scripts/bist_netlist.py and simulated with the kit's
+cell models. `signoff sim` of both gave the figures above. With unknown
+bits on Q while the engine ran, the reset test on the gates counted 3,124
+unknown outputs (FAIL and FAIL_ADDR only) and the RTL 0; see the design
+notes.
 
 The cocotb cases include stuck-at, transition, coupling and address-decoder
 faults, the fault that only the last r0 of word 31 sees (FAIL_ADDR = 31) and
