@@ -40,11 +40,13 @@ only) and the other blocks as schematics. snm_read and snm_hold use the cell
 and the column rails as schematics; bitline_current and pair_write use the
 extracted slice. Mismatch rows use 30 fixed-seed samples at each corner, at 0
 and 85 C where the row asks for both. Open rows and unbuilt parts are listed
-in signoff/pending. The clean-clone CI run of commit a0a2a3a
-(runs/2026-12-23-ci-issue14.md) gave SIGNOFF OPEN for the macro, with every
-open item on the pending list, and SIGNOFF PASS for the drawn slices, in 44
-minutes and 310 CPU-minutes on 8 cores. The model's figures come from the
-model bench, which fits the behavioural model inside its own run from the
+in signoff/pending. The clean-clone CI run of commit e3f64d4
+(runs/2026-12-24-ci-issue15.md) gave SIGNOFF OPEN for the macro, with every
+open item on the pending list, and SIGNOFF PASS for the drawn slices, in 62
+minutes and 405 CPU-minutes on 8 cores. Rows whose last run is older keep
+the run named in their line; the benches behind them gave the same figures,
+to the digits shown, in that CI run (its report.json was read row by row).
+The model's figures come from the model bench, which fits the behavioural model inside its own run from the
 extracted column at the same corner (see Model below).
 
 | Row | Limit | Figure (worst corner) | Status | Run |
@@ -56,7 +58,7 @@ extracted column at the same corner (see Model below).
 | Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 268.6 | met | runs/2026-12-23-ci-issue14.md |
 | Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 165.8 mV | met (schematic) | runs/2026-12-23-ci-issue14.md |
 | Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 188.1 mV | met (schematic) | runs/2026-12-23-ci-issue14.md |
-| Standby current, 0.6 V, ff_hot, HOLD, TEST low | at most 2 uA | 1.969 uA (array all 0), with the March C- engine's gates; 1.286 uA before them | met | runs/2026-12-24-march-engine.md |
+| Standby current, 0.6 V, ff_hot, HOLD, TEST low | at most 2 uA | 1.969 uA (array all 0), with the March C- engine's gates; 1.286 uA before them | met | runs/2026-12-24-march-engine.md, runs/2026-12-24-ci-issue15.md |
 | Energy per access, 64 accesses, tt | at most 1 pJ | 0.751 pJ | met | runs/2026-12-23-ci-issue14.md |
 | Pattern at 0.65 V, tt (stretch) | 0 errors | 0 (0.564 pJ an access) | met | runs/2026-12-23-ci-issue14.md |
 | Drawn slices and pair: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match for the even and odd slices and the pair, 4.62 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-23-slice-pair.md, runs/2026-12-23-ci-issue14.md |
@@ -68,15 +70,15 @@ extracted column at the same corner (see Model below).
 | HOLD gate, select glitches, stray pulses, assist latch, RUN under HOLD (project rows) | 0 | 0 at every corner | met | runs/2026-12-23-ci-issue14.md |
 | Assist code changed across HOLD, first write of 1 (project rows) | 0 errors, VGND peak within 0.5 mV of the static code | 0 errors; 0.0009 mV (ss_cold) | met | runs/2026-12-23-ci-issue14.md |
 | Power-up, two seeded random sequences of 12 accesses (project rows) | 0 errors | 0 at every corner (power-up), 0 at tt and ss_cold (both sequences) | met | runs/2026-12-23-ci-issue14.md |
-| Testbench template at ff_hot (project row) | 0 errors | 0 | met | runs/2026-12-23-ci-issue14.md |
+| Testbench template at ff_hot, TEST tied low (project row) | 0 errors | 0 | met | runs/2026-12-24-ci-issue15.md |
 | Model minimum supply against a 10 mV transistor sweep, tt, 27 C, no mismatch (model) | at most 30 mV apart | 23.0 mV (model 523.0 mV, sweep 500.0 mV) | met | runs/2026-12-23-ci-issue14.md |
 | Model yield of a 2 kb instance at 0.7 V, every corner (model, stretch) | at least 99.9 % | 100.0000 % | met | runs/2026-12-23-ci-issue14.md |
 | Model per-bit failure probability at 0.75 V, worst mechanism, tt (model, project row) | at most 3.2e-5 | 1.9e-127 (neighbour flip); 1.2e-20 at ff_hot, the worst corner | met | runs/2026-12-23-ci-issue14.md |
 | Planted fault fault_pulldown (I1's pull-down at half width) against the model's row | the row fails | not caught: 4.9e-71 at 0.75 V; minimum supply 532 mV (model) and 530 mV (sweep) | pending | runs/2026-12-23-ci-issue14.md, runs/2026-12-23-fault-pulldown.md |
-| March C- engine against the behavioural model, full passes with injected faults (cocotb), on the RTL and on the macro's gates | 0 failures | 0 of 30 cases on each | met | runs/2026-12-24-march-engine.md |
-| March C- engine reset test in Icarus, on the RTL and on the macro's gates | 0 unknown outputs | 0 on each | met | runs/2026-12-24-march-engine.md |
+| March C- engine against the behavioural model, full passes with injected faults (cocotb), on the RTL and on the macro's gates | 0 failures | 0 of 30 cases on each | met | runs/2026-12-24-march-engine.md, runs/2026-12-24-ci-issue15.md |
+| March C- engine reset test in Icarus, on the RTL and on the macro's gates | 0 unknown outputs | 0 on each | met | runs/2026-12-24-march-engine.md, runs/2026-12-24-ci-issue15.md |
 | March C- engine through the stock flow, slow and fast Liberty corners, 5% derate, 9.541 ns | 0 route violations, setup and hold slack at least 0 | 0; 3.631 ns setup, 0.069 ns hold | pending: signoff voids the flow bench, which reads no SPICE netlist; `make bist_flow` in CI gates these figures instead | runs/2026-12-24-march-engine.md, runs/2026-12-24-ci-issue15.md |
-| March C- engine co-simulated with the transistor macro, first two elements, tt | 0 failures | 0 (32 reads of 0, 0xFF read through the pins before TEST rises) | met | runs/2026-12-24-march-engine.md |
+| March C- engine co-simulated with the transistor macro, first two elements, tt | 0 failures | 0 (32 reads of 0, 0xFF read through the pins before TEST rises) | met | runs/2026-12-24-march-engine.md, runs/2026-12-24-ci-issue15.md |
 
 Every bench's settings were checked against a tight reference run of the
 same deck (Gear integration, reltol 1e-5, a 10 ps step cap). pair_write's
