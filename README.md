@@ -46,8 +46,9 @@ open item on the pending list, and SIGNOFF PASS for the drawn slices, in 62
 minutes and 405 CPU-minutes on 8 cores. Rows whose last run is older keep
 the run named in their line; the benches behind them gave the same figures,
 to the digits shown, in that CI run (its report.json was read row by row).
-The model's figures come from the model bench, which fits the behavioural model inside its own run from the
-extracted column at the same corner (see Model below).
+The model's figures come from the model bench, which fits the behavioural
+model inside its own run from the extracted column at the same corner (see
+Model below).
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|
