@@ -43,7 +43,7 @@ sim: decks $(GDS)
 signoff: decks $(GDS)
 	$(SIGNOFF) run $(CONFIG)
 
-.PHONY: layout layout_png
+.PHONY: layout layout_png datasheet datasheet_runs
 
 # drawn slice, redrawn on every call
 layout:
@@ -56,6 +56,15 @@ $(GDS): layout/slice.py
 # picture of the drawn slice
 layout_png: layout
 	$(PYTHON_EXE) layout/draw_png.py
+
+# datasheet curves from the values of a recorded run
+DATASHEET_RUN ?= runs/2026-12-24-datasheet
+datasheet: layout_png
+	python3 scripts/datasheet.py --record $(DATASHEET_RUN) --out doc/datasheet
+
+# benches behind the curves, recorded under runs/, outside CI
+datasheet_runs: decks $(GDS)
+	python3 scripts/datasheet_runs.py --record $(DATASHEET_RUN)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 # Every crossing runs even when an earlier one fails, and the target fails at

@@ -389,10 +389,15 @@ def read_access():
         checks.append(f"let access{index}_ns = t_last*1e9 - {edge(index):g}")
     checks += extreme("access_ns", [f"access{index}_ns" for index in range(1, reads)], True)
 
+    # energy per read over the timed cycles, pin drivers left out
+    checks += ["", "* energy per read over the five timed cycles",
+               f"meas tran charge_read integ vdd#branch from={edge(1):g}n to={edge(reads):g}n",
+               f"let read_energy_pj = -vdd[0]*charge_read/{reads - 1}*1e12"]
+
     deck = macro_deck("* ilistor read access: clock to latched data for a 0 and a 1, worst backgrounds",
                       ["* Row 0 holds the opposite of rows 1 to 15 in every column."], bench, "{vdd}",
-                      ["vdd"] + [f"q{bit}" for bit in range(8)], [f"tran 0.5n {end:g}n 0 {MAX_STEP}"],
-                      ["print start_errors", "print access_ns"])
+                      ["vdd", "vdd#branch"] + [f"q{bit}" for bit in range(8)], [f"tran 0.5n {end:g}n 0 {MAX_STEP}"],
+                      ["print start_errors", "print access_ns", "print read_energy_pj"])
     return {f"{bench}.sp": deck,
             f"include/{bench}_stimulus.inc": stimulus(bench, inputs),
             f"include/{bench}_state.inc": state_file(bench, "row 0 against the opposite value in rows 1 to 15", [("xm", state)]),

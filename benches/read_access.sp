@@ -23,11 +23,12 @@ xm clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we
 
 .control
 * The state file saves RUN and the cells.
-save vdd q0 q1 q2 q3 q4 q5 q6 q7
+save vdd vdd#branch q0 q1 q2 q3 q4 q5 q6 q7
 tran 0.5n 260n 0 2n
 .include include/read_access_checks.inc
 print start_errors
 print access_ns
+print read_energy_pj
 rusage time
 .endc
 .end

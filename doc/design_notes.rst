@@ -369,3 +369,17 @@ Unknown bits now reach Q only while TEST is low and the engine is in reset,
 where they must not reach an output, and the data is random 0 and 1 while
 the engine runs. Both designs give 0 unknown outputs
 (runs/2026-12-24-march-engine.md).
+
+Model lines above 0.9 V
+-----------------------
+
+The bit-error curves drawn for the datasheet rise toward 0.9 V at ff_hot and
+fs_hot. Extended to 1.32 V, the model's static neighbour margin, a straight
+line fitted from 0.6 to 0.9 V at tt, crosses zero near 1.25 V at both
+corners, so the model would predict that every write above that supply
+flips a neighbour. pair_write at
+1.08 V and 1.32 V, without mismatch, gave transient neighbour flip margins
+of 122 mV to 167 mV at ff_hot, fs_hot and tt (runs/2026-12-24-datasheet.md).
+The line is a fit over the range it was measured on, not a law, so the
+datasheet draws the model's curves up to 0.9 V and tells you not to use the
+model above it. The 30-sample neighbour rows are still at 0.75 V only.

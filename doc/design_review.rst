@@ -36,9 +36,10 @@ one was made.
      - serious
      - CI would pass its run and total time.
      - The hold and read-back sit inside the 64-access pattern. The CPU time
-       of each bench is in runs/2026-12-23-ci-final.md. CI is still over
-       its budget (280 CPU-minutes against 150), which signoff/pending
-       lists as ci_budget.
+       of each bench is in runs/2026-12-23-ci-final.md and, with the
+       engine, in runs/2026-12-24-ci-issue15.md. CI is still over its
+       budget (405 CPU-minutes against 150 in the CI of e3f64d4), which
+       signoff/pending lists as ci_budget with its three attempts.
    * - R4
      - moderate
      - HOLD sampled at clock edges admits one stale access.

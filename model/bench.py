@@ -44,6 +44,11 @@ def main():
     else:
         arguments += ["--slopes", str(SLOPES)]
 
+    # The datasheet's runs sweep every corner at its own temperature; the
+    # model's rows compare the sweep at tt alone, so the figures stay as in CI.
+    if corner != "tt" and os.environ.get("MODEL_SWEEP_EVERY_CORNER") == "1":
+        timing.run_sweep(header, netlist, folder, temp)
+
     # fit and figures
     done = subprocess.run([sys.executable, str(HERE / "ilistor.py"), *arguments])
     return done.returncode

@@ -486,13 +486,13 @@ def sweep_minimum(swept):
     return passing
 
 
-def run_sweep(header, netlist, folder):
-    """Write folder/sweep.csv from tt transients down to the edge and return its minimum supply."""
+def run_sweep(header, netlist, folder, temp=SWEEP_TEMP):
+    """Write folder/sweep.csv from nominal transients down to the edge and return its minimum supply."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     def errors_at(vdd):
-        _, failures, cpu = column_run(header, netlist, vdd, SWEEP_TEMP, folder / "timing")
+        _, failures, cpu = column_run(header, netlist, vdd, temp, folder / "timing")
         print(f"sweep: {vdd:.2f} V, errors {len(failures)}, {cpu_text(cpu)}", flush=True)
         return len(failures)
 

@@ -353,3 +353,7 @@ let access_ns = (access_ns + access2_ns + abs(access_ns - access2_ns))/2
 let access_ns = (access_ns + access3_ns + abs(access_ns - access3_ns))/2
 let access_ns = (access_ns + access4_ns + abs(access_ns - access4_ns))/2
 let access_ns = (access_ns + access5_ns + abs(access_ns - access5_ns))/2
+
+* energy per read over the five timed cycles
+meas tran charge_read integ vdd#branch from=50n to=250n
+let read_energy_pj = -vdd[0]*charge_read/5*1e12
