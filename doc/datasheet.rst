@@ -123,9 +123,11 @@ period only has to cover the access and the precharge that follows it.
        slice). At tt and 0.75 V the engine's co-simulation runs at 26 ns.
    * - CLK high time
      - at least 16 ns
-     - CLK must stay high until the precharge has returned: 10.9 ns at tt
-       and 0.75 V, 14 ns at ss_cold and 0.75 V, 16 ns at tt and 0.65 V
-       (wl_timing, schematic).
+     - CLK must stay high until the precharge has returned. On a read it
+       returns 10.9 ns after the rising edge at tt and 15.2 ns at ss_cold,
+       both at 0.75 V, and 16.3 ns at tt and 0.65 V, where the benches'
+       20 ns high phase covers it (wl_timing, schematic,
+       runs/2026-12-24-release.md and runs/2026-12-24-datasheet.md).
    * - Read access, CLK rise to Q
      - 11.42 ns at most
      - ss_cold, 0.75 V; 7.71 ns at tt (read_access, extracted slice). See
@@ -136,8 +138,9 @@ period only has to cover the access and the precharge that follows it.
        extracted slice, 30 samples)
    * - Input change
      - in the low phase of CLK
-     - Every bench changes A, D, WE and HOLD at the falling edge of CLK.
-       Setup and hold times against the rising edge are not characterised.
+     - The benches change A, D and WE at the falling edge of CLK and HOLD
+       5 ns after it. Setup and hold times against the rising edge are not
+       characterised.
 
 .. image:: datasheet/read_access.png
    :alt: Read access time and energy per read against supply at tt and ss_cold
@@ -159,8 +162,9 @@ Operating conditions
      - Note
    * - VDD for access
      - 0.75 V to 1.32 V
-     - Every row of the results table holds at 0.75 V. The whole-macro
-       pattern also passes at 0.65 V at tt (stretch row).
+     - Every row of the results table holds at 0.75 V, and the whole-macro
+       pattern at ff_hot runs at 1.32 V. The pattern also passes at 0.65 V
+       at tt (stretch row).
    * - VDD in standby
      - 0.6 V
      - HOLD high. Data is kept at every corner.
@@ -327,7 +331,8 @@ March C- over the 32 words twice, with the data background 0x00 and then
      - r0
 
 One operation is presented after each rising edge, and DONE rises 641 clock
-periods after the edge that sees TEST high (25.6 us at 40 ns). Read FAIL and
+periods after the edge that sees TEST high (25.6 us at 40 ns, in the cocotb
+bench of runs/2026-12-24-march-engine.md). Read FAIL and
 FAIL_ADDR once DONE is high. FAIL high means that at least one read differed
 from the data written, and FAIL_ADDR is the word of the first such read.
 The test overwrites every word, and after DONE the engine keeps presenting
@@ -339,7 +344,8 @@ macro takes an operation at the next edge and its data is valid before the
 edge after that. It is routed by the kit's stock OpenROAD flow at a 9.541 ns
 period on the kit's 1.08 V slow Liberty corner, which is the 40 ns period at
 0.75 V scaled by the delay ratio of a kit inverter chain (4.19), since the
-kit has no Liberty below 1.08 V. Its 155 cells are in spice/march_bist.sp as
+kit has no Liberty below 1.08 V. It met setup by 3.631 ns and hold by
+0.069 ns with no route violation (runs/2026-12-24-release.md). Its 155 cells are in spice/march_bist.sp as
 kit subcircuits.
 
 Simulating the macro
@@ -362,8 +368,9 @@ small'. The cap keeps each step small enough that this does not start. Drive
 every input through a buffer with real edges and tie TEST low, as
 benches/user_testbench.sp does. That template writes two words and reads
 them back through kit buffers on every pin, with 0 errors at ff_hot and
-1.32 V in 198 s of analysis. Expect about 26 s of CPU for each clock period
-of the whole macro.
+1.32 V in 195 s of analysis (runs/2026-12-24-release.md). Expect about
+26 s of CPU for each clock period of the whole macro
+(runs/2026-12-24-march-engine.md).
 
 Results
 -------

@@ -126,8 +126,9 @@ sf_cold samples fell back to a transient operating point. The latch is now
 gone: RUN follows CLKG through two inverters, so the block has no loop and
 its idle state follows from its inputs. Each window is still the interval
 between two taps of the chain, but CLK must now stay high until the
-precharge returns, which takes 14 ns at ss_cold and 16 ns at tt and 0.65 V.
-The bench clock's 20 ns high time leaves 6 ns and 4 ns.
+precharge returns, which takes 15.2 ns at ss_cold and 0.75 V and 16.3 ns at
+tt and 0.65 V on a read (runs/2026-12-24-datasheet.md). The bench clock's
+20 ns high time leaves 4.8 ns and 3.7 ns.
 
 The latch pulse was 1.31 ns wide at sf_cold and 0.26 ns at ff_hot from the
 five short stages D7 to D11 (finding L6). It now ends on a branch of long

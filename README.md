@@ -44,8 +44,11 @@ model bench, which fits the behavioural model inside its own run from the
 extracted column at the same corner. Most figures come from the signoff
 release run of commit 5e627c3 (runs/2026-12-24-release.md), whose only open
 items are the three flow rows that signoff voids and the planted fault
-fault_pulldown, all on signoff/pending. doc/datasheet.rst gives the same
-figures with their margins and sources.
+fault_pulldown, all on signoff/pending. The clean-clone CI run of commit
+f3a7d9f (runs/2026-12-24-ci-issue16.md) gave the same figures, SIGNOFF OPEN
+for the macro and SIGNOFF PASS for the drawn slices, in 49 minutes and 337
+CPU-minutes on 8 cores. doc/datasheet.rst gives the same figures with their
+margins and sources.
 
 | Row | Limit | Figure (worst corner) | Status | Run |
 |---|---|---|---|---|

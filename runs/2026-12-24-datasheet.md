@@ -118,3 +118,30 @@ The transient margin stays above 120 mV, so the model's neighbour line is
 not valid above 0.9 V, and the datasheet's model curves stop at 0.9 V.
 These runs are without mismatch; pair_write's 30-sample rows are at 0.75 V
 only. Analysis time 163 s over the 6 runs.
+
+## Precharge return and the clock's high time
+
+CLK must stay high until the pulse generator has returned the precharge
+(PREB falling). wl_timing prints the gated clock's rise (clk_w, clk_r) and
+PREB's fall (pre_w_down, pre_r_down) for a write and a read, and the
+difference was taken from the run logs of the release run
+(runs/2026-12-24-release.md) at 0.75 V (ff_hot at 1.32 V) and of one more
+command at 0.65 V:
+
+```
+signoff sim signoff/ilistor.toml wl_timing --corner tt,ss_cold --at vdd=0.65 --samples 0 -j 2
+```
+
+| Corner | VDD (V) | Write (ns) | Read (ns) |
+|---|---|---|---|
+| tt | 0.75 | 10.61 | 10.89 |
+| ss_cold | 0.75 | 14.89 | 15.24 |
+| ff_hot | 1.32 | 4.23 | 4.50 |
+| sf_cold | 0.75 | 9.76 | 10.00 |
+| fs_hot | 0.75 | 11.93 | 12.37 |
+| tt | 0.65 | 15.86 | 16.30 |
+| ss_cold | 0.65 | 25.02 | 25.07 |
+
+The datasheet asks for a high time of at least 16 ns, which covers every
+corner from 0.75 V up. At 0.65 V, outside the operating range, tt needs
+16.3 ns and ss_cold 25.1 ns.
