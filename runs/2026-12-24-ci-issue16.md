@@ -47,3 +47,13 @@ CPU-minutes), from the shell's `times` at the end of .ci/run.
 
 The rest of the CPU is in the model bench and its fault rerun (the faults
 check took 282 s of wall time), the flow twice and the logic benches.
+
+## Clean-clone CI of ce1b17a
+
+ce1b17a adds this record and changes documents and the reasons on
+signoff/pending only. The same command in a fresh clone started at 09:26
+and ended at 10:17, exit status 0, with nothing else on the machine: 201
+tests passed, SIGNOFF OPEN for the macro with the same four open items, all
+on signoff/pending, and SIGNOFF PASS for the slices. spec/table.md was again
+the same as the release run's. Time: 50.5 minutes of wall; 20,052 s user and
+134 s system CPU (336.4 CPU-minutes).
