@@ -148,17 +148,17 @@ def draw_read_access(table, out):
 def draw_failure(model, temp, out):
     vdd = supplies(0.45, 0.90)
     figure, axes = plt.subplots(figsize=SIZE)
-    curves = {
-        "write": lambda v: ilistor.any_failure([model.probability("write1", v, temp), model.probability("write0", v, temp)]),
-        "read": lambda v: model.probability("read", v, temp),
-        "neighbour": lambda v: model.probability("neighbour", v, temp),
-        "half_select": lambda v: model.probability("half_select", v, temp),
-        "hold": lambda v: model.probability("hold", v, temp),
-    }
+    # The model judges hold at the retention supply, so the curve takes it at each supply.
+    points = []
+    for v in vdd:
+        point = model.probabilities(v, temp)
+        point["hold"] = model.probability("hold", v, temp)
+        points.append(point)
+
     # A mechanism that stays under the floor is named on the plot instead.
     hidden = []
-    for name, curve in curves.items():
-        values = [curve(v) for v in vdd]
+    for name in ilistor.MECHANISMS:
+        values = [point[name] for point in points]
         if max(values) < FLOOR:
             hidden.append(LABELS[name])
             continue
