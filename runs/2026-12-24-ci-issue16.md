@@ -57,3 +57,12 @@ tests passed, SIGNOFF OPEN for the macro with the same four open items, all
 on signoff/pending, and SIGNOFF PASS for the slices. spec/table.md was again
 the same as the release run's. Time: 50.5 minutes of wall; 20,052 s user and
 134 s system CPU (336.4 CPU-minutes).
+
+## Clean-clone CI of 8a709c2
+
+8a709c2 changes only how scripts/datasheet.py takes each mechanism from the
+model (its curves came out byte for byte the same). The same command in a
+fresh clone started at 10:35 and ended at 11:27, exit status 0: 201 tests
+passed, SIGNOFF OPEN for the macro with the same four open items, all on
+signoff/pending, and SIGNOFF PASS for the slices. Time: 51.8 minutes of
+wall; 20,622 s user and 157 s system CPU (346.3 CPU-minutes).
