@@ -188,8 +188,10 @@ edges arrive, ramps it back in 10 ns and lowers HOLD 15 ns after that. At
 power-up, hold CLK low and HOLD high until VDD has settled.
 
 Standby current at 0.6 V with HOLD high and TEST low is at most 1.969 uA at
-ff_hot, of which about 0.68 uA is the engine's gates. Leave TEST low in
-standby, since the engine's reset is what keeps its flops quiet.
+ff_hot without mismatch, of which about 0.68 uA is the engine's gates.
+Mismatch raises the array's leakage, and on a fast, hot die it can take the
+current past the specification's 2 uA. Leave TEST low in standby, since the
+engine's reset is what keeps its flops quiet.
 
 Write assist
 ------------
@@ -434,7 +436,7 @@ blocks as schematics, or from the behavioural model.
      - runs/2026-12-24-release.md
    * - Standby current, 0.6 V, HOLD high, TEST low, ff_hot
      - at most 2 uA
-     - 1.969 uA (array all 0)
+     - 1.969 uA (array all 0, without mismatch)
      - 0.031 uA
      - transistors with the engine's gates, extracted slice
      - runs/2026-12-24-release.md

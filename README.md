@@ -59,7 +59,7 @@ margins and sources.
 | Read current over 15-cell leakage, mean times (1 - 4 sigma/mean) | at least 20 | 268.6 | met | runs/2026-12-24-release.md |
 | Read SNM, mean minus 4 sigma, 0.75 V | at least 25 mV | 165.8 mV | met (schematic) | runs/2026-12-24-release.md |
 | Hold SNM, mean minus 4 sigma, 0.6 V | at least 40 mV | 188.1 mV | met (schematic) | runs/2026-12-24-release.md |
-| Standby current, 0.6 V, ff_hot, HOLD, TEST low | at most 2 uA | 1.969 uA (array all 0), with the March C- engine's gates; 1.286 uA before them (runs/2026-12-23-ci-issue14.md) | met | runs/2026-12-24-release.md |
+| Standby current, 0.6 V, ff_hot, HOLD, TEST low | at most 2 uA | 1.969 uA (array all 0, without mismatch), with the March C- engine's gates; 1.286 uA before them (runs/2026-12-23-ci-issue14.md) | met | runs/2026-12-24-release.md |
 | Energy per access, 64 accesses, tt | at most 1 pJ | 0.751 pJ | met | runs/2026-12-24-release.md |
 | Pattern at 0.65 V, tt (stretch) | 0 errors | 0 (0.564 pJ an access) | met | runs/2026-12-24-release.md |
 | Drawn slices and pair: DRC, LVS, write time (extracted) | 0, match, at most 10 ns | 0, match for the even and odd slices and the pair, 4.62 ns (ss_cold) | met (SIGNOFF PASS) | runs/2026-12-23-slice-pair.md, runs/2026-12-24-ci-issue15.md |
